@@ -23,7 +23,7 @@ def corner(name):
     return corners[name]
 
 
-def header(spec, mismatch, seed, vdd):
+def header(spec, mismatch, seed, vdd, params):
     models = MODELS / "models"
     process = spec["process"]
     suffix = "_mismatch" if mismatch else ""
@@ -37,17 +37,33 @@ def header(spec, mismatch, seed, vdd):
         f".option seed={seed}",
         f".temp {spec['temp']}",
         f".param vdd={vdd}",
-    ]
+    ] + [f".param {item}" for item in params]
     return "\n".join(lines) + "\n"
 
 
-def expand(text):
-    def include(match):
-        path = os.path.expandvars(match.group(2))
-        if not os.path.isabs(path):
-            path = str(ROOT / path)
-        return f"{match.group(1)}{path}"
-    return re.sub(r"(?im)^(\s*\.include\s+)(\S+)", include, text)
+def expand(text, base=ROOT, seen=None):
+    # inline every include once, as signoff does, so the kit's cells are read a single time
+    seen = set() if seen is None else seen
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
+        if not match:
+            lines.append(line)
+            continue
+        path = Path(os.path.expandvars(match.group(1)))
+        if not path.is_absolute():
+            path = (base / path) if (base / path).exists() else ROOT / path
+        path = path.resolve()
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.exists():
+            sys.exit(f"blocksim: no include file {path}")
+        if path.suffix in (".lib",) or str(path).startswith(str(MODELS)):
+            lines.append(f".include {path}")
+        else:
+            lines.append(expand(path.read_text(), path.parent, seen))
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -57,18 +73,19 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after vdd")
     parser.add_argument("--out")
     args = parser.parse_args()
 
     spec = corner(args.corner)
     vdd = args.vdd if args.vdd is not None else spec["vdd"]
     deck = Path(args.deck).resolve()
-    tag = f"{args.corner}_v{vdd}" + (f"_mc{args.seed}" if args.mismatch else "")
+    tag = f"{args.corner}_v{vdd}" + "".join(f"_{item}" for item in args.param) + (f"_mc{args.seed}" if args.mismatch else "")
     out = Path(args.out) if args.out else ROOT / "build" / "blocks" / deck.stem / tag
     out.mkdir(parents=True, exist_ok=True)
 
     title, _, body = deck.read_text().partition("\n")
-    (out / "run.sp").write_text(title + "\n" + header(spec, args.mismatch, args.seed, vdd) + expand(body))
+    (out / "run.sp").write_text(title + "\n" + header(spec, args.mismatch, args.seed, vdd, args.param) + expand(body, deck.parent))
     shutil.copy(MODELS / ".spiceinit", out / ".spiceinit")
     with open(out / ".spiceinit", "a") as init:
         init.write("set num_threads=1\n")

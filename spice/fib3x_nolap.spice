@@ -4,10 +4,11 @@
 + s1_on s3_on s5_on s6_on ta tb pclk vdd vss
 
 * phase register, reset to phase a while parked
-* a clk edge is taken only once the present phase reports its top switches on
-xgate ck gclk done vdd vss sg13g2_lgcp_1
-xphase pn pa ck pa run vdd vss sg13g2_dfrbp_1
-xpclk pa pclk vdd vss sg13g2_buf_1
+* the latch follows the clock level only while the present phase reports its top switches on,
+* so a phase that overruns its half period skips the clock edge
+xclkn gclkn gclk vdd vss sg13g2_inv_1
+xphase pn pa gclkn done run vdd vss sg13g2_dlhr_1
+xpclk pclk pa vdd vss sg13g2_buf_1
 
 * requested phase
 xwa wa run pa vdd vss sg13g2_and2_1
