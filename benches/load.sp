@@ -1,0 +1,30 @@
+fib3x into 50 uA from the running state
+.include spice/fib3x.spice
+.include benches/running.inc
+
+* state of a running converter, every storage node included
+.include benches/running_loaded.ic
+.option method=gear reltol=1e-3
+
+iload vout 0 50u
+
+.include benches/settle.inc
+
+.control
+meas tran iin_mean avg i(vin) from=$&window_from to=$&window_to
+meas tran is7_mean avg @n.xdut.xcore.xs7.nsg13_hv_pmos[ids] from=$&window_from to=$&window_to
+meas tran vout_max max v(vout) from=$&window_from to=$&window_to
+meas tran vout_min min v(vout) from=$&window_from to=$&window_to
+let pin = -iin_mean*v(vin)[0]
+let pout = vout_mean*50u
+let efficiency = 100*pout/pin
+let ripple = 1000*(vout_max - vout_min)
+let iaux = 1e6*(is7_mean - 50u)
+if settled = 1
+  echo "vout_v = $&vout_mean"
+  echo "efficiency_pct = $&efficiency"
+  echo "ripple_mv = $&ripple"
+  echo "iaux_ua = $&iaux"
+end
+.endc
+.end

@@ -1,0 +1,18 @@
+fib3x unloaded from the running state
+.include spice/fib3x.spice
+.include benches/running.inc
+
+* state of a running converter, every storage node included
+.include benches/running_unloaded.ic
+.option method=gear reltol=1e-3
+
+.include benches/settle.inc
+
+.control
+meas tran iin_mean avg i(vin) from=$&window_from to=$&window_to
+let iin = -1e6*iin_mean
+if settled = 1
+  echo "iin_ua = $&iin"
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+* start-up from zero, then a restart after 1 us parked
+.option method=gear reltol=1e-3
+
+vin vin 0 pwl(0 0 100n {vdd})
+vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 39n 80n)
+rclk clk_source clk 1k
+ven en_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 12.5u {vdd} 12.501u 0 13.5u 0 13.501u {vdd})
+ren en_source en 1k
+xdut vin vout 0 clk en ready fib3x
+xready ready_load ready vin 0 sg13g2_inv_1
+
+.control
+save v(vout) v(vin) v(en) v(ready) v(xdut.pclk) v(xdut.gclk) v(xdut.run) v(xdut.bypass) v(clk)
+let period = 80n
+let window = 8
+let burst_end = 12.5u
+let stop = 25.5u
+tran 0.2n $&stop uic
+
+let last = stop - 1n
+meas tran vin_level find v(vin) at=$&last
+let floor = floor_ratio*vin_level
+let half = vin_level/2
+
+* each burst must settle above the floor; t90 is taken against its own final value
+let worst = 0
+let failed = 0
+let burst = 1
+while burst <= 2
+  if burst = 1
+    let end = burst_end
+    meas tran t_enable when v(en)=half rise=1
+  else
+    let end = stop
+    meas tran t_enable when v(en)=half rise=2
+  end
+  let from = end - window*period
+  let before = from - window*period
+  meas tran final avg v(vout) from=$&from to=$&end
+  meas tran previous avg v(vout) from=$&before to=$&from
+  let drift = final - previous
+  let target = 0.9*final
+  meas tran t_target when v(vout)=target rise=1 td=$&t_enable
+  let t90 = 1e6*(t_target - t_enable)
+  echo "burst $&burst final $&final V drift $&drift V t90 $&t90 us"
+  if abs(drift) > 2m
+    let failed = 1
+  end
+  if final < floor
+    let failed = 1
+  end
+  if t90 > worst
+    let worst = t90
+  end
+  let burst = burst + 1
+end
+
+if failed = 0
+  echo "t90_us = $&worst"
+else
+  echo "start-up failed: a burst ended unsettled or below its floor"
+end
+.endc
