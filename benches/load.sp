@@ -20,6 +20,11 @@ let pout = vout_mean*50u
 let efficiency = 100*pout/pin
 let ripple = 1000*(vout_max - vout_min)
 let iaux = 1e6*(is7_mean - 50u)
+* s7 carries the load and the core's own current, so less than the load means it was not read
+if is7_mean lt 50u
+  echo "error: s7 current $&is7_mean A is below the load"
+  let settled = 0
+end
 if settled = 1
   echo "vout_v = $&vout_mean"
   echo "efficiency_pct = $&efficiency"

@@ -1,7 +1,7 @@
 * whole clock periods from a rising clk edge; the window is the last 8 of them,
 * and it counts as settled once its mean is within 1 mV of the 8 periods before
 .control
-save v(vout) i(vin) @n.xdut.xcore.xs7.nsg13_hv_pmos[ids]
+save v(vout) v(vin) i(vin) @n.xdut.xcore.xs7.nsg13_hv_pmos[ids]
 let period = 80n
 let periods = 64
 let window = 8
@@ -16,7 +16,7 @@ meas tran vout_mean avg v(vout) from=$&window_from to=$&window_to
 meas tran vout_before avg v(vout) from=$&before_from to=$&window_from
 meas tran vout_start find v(vout) at=$&window_from
 let drift = vout_mean - vout_before
-let settled = abs(drift) < 1m
+let settled = abs(drift) lt 1m
 let slope_mv_per_us = drift/(window*period)*1e-3
 echo "vout_window_start_v = $&vout_start"
 echo "vout_slope_mv_per_us = $&slope_mv_per_us"

@@ -26,7 +26,7 @@ let half = vin_level/2
 let worst = 0
 let failed = 0
 let burst = 1
-while burst <= 2
+while burst le 2
   if burst = 1
     let end = burst_end
     meas tran t_enable when v(en)=half rise=1
@@ -42,14 +42,17 @@ while burst <= 2
   let target = 0.9*final
   meas tran t_target when v(vout)=target rise=1 td=$&t_enable
   let t90 = 1e6*(t_target - t_enable)
+  if t_target gt end
+    let failed = 1
+  end
   echo "burst $&burst final $&final V drift $&drift V t90 $&t90 us"
-  if abs(drift) > 2m
+  if abs(drift) gt 2m
     let failed = 1
   end
-  if final < floor
+  if final lt floor
     let failed = 1
   end
-  if t90 > worst
+  if t90 gt worst
     let worst = t90
   end
   let burst = burst + 1

@@ -97,7 +97,7 @@ def main():
     for line in text.splitlines():
         if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line):
             print(line.strip())
-    errors = [l for l in text.splitlines() if re.search(r"error|timestep too small|singular", l, re.I)]
+    errors = [l for l in text.splitlines() if re.search(r"error|timestep too small|singular|no such file", l, re.I)]
     if result.returncode != 0 or errors:
         print(f"blocksim: ngspice failed in {out}", *errors[:5], sep="\n", file=sys.stderr)
         return 1

@@ -1,0 +1,131 @@
+Design review of fib3x
+======================
+
+The plan was reviewed before design work, and a second review of the plan added three cases. Each finding below gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs, named by the command that made them.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - ss_cold, 0.9 V, first cycles with VOUT = VIN: a level-shifter load that must lose at 2.65 V is about a hundred times too weak to win a rising edge at 0.9 V, so no phase completes.
+     - high
+     - The level shifter is a latch set and reset by two NMOS pull-downs, each cut off by the latch once it has flipped, so no pull-up is ever fought. The phase generator is self-timed, and SB's gate is a pulled-down node.
+     - ``benches/blocks/ls.sp`` into the S7 buffer chain and gate (exists, figures below), then the startup and startup_mismatch rows.
+   * - R2
+     - ff_hot, 1.1 V: a read-back from VIN reports S4 and S7 off while they conduct, so a bottom plate moves under a conducting top switch.
+     - high
+     - Each PMOS top switch is read by a replica sharing its source and gate, sensed through an HV NMOS. Only the S2 NMOS keeps an HV inverter on VIN.
+     - ``benches/blocks/overlap.sp`` at ff_hot (no load) and tt (50 uA), exists, figures below; stress_lv at ff_hot.
+   * - R3
+     - The bypass empties COUT while EN is low and for 8 cycles after, so a load or no-load run that starts from a precharge is a start-up.
+     - high
+     - The load and no-load testbenches start from a snapshot of a running converter (every node, the logic past the bypass release) and measure once the period mean has settled.
+     - load and noload print the window's starting VOUT and its period-mean slope (exist, figures below).
+   * - R4
+     - ss and 85 C, 1.0 V, 50 uA: the current drawn from VOUT by the core and the dead time were left out of the VOUT budget.
+     - medium
+     - The budget carries IAUX and sum(Ron/D).
+     - The load testbench prints iaux_ua beside vout_v at every run (exists). The model with its IAUX term is not built yet.
+   * - R5
+     - tt, 1.0 V, 50 uA: the overhead table left out the top-plate loss and booked VOUT-side charge at 1.1 times.
+     - medium
+     - The table counts the top- and bottom-plate lines and refers VOUT-side current at three times.
+     - The no-load current against the model's loss terms needs the model and the extracted core, neither built yet.
+   * - R6
+     - The CPU time of the testbenches exceeds the plan's budget.
+     - medium
+     - Running-state start, a 25 us start-up run, at most ten flip-flops, and a table of measured times.
+     - doc/benches.md holds the time of each testbench on one core at the typical corner (exists).
+   * - R7
+     - ff_hot, 1.1 V, EN falls in steady state: SB pulls VOUT to VIN while t2 holds about 3 VIN.
+     - high
+     - None yet in the circuit. The stress testbench parks the converter for 1 us and enables it again.
+     - The stress testbench prints hv_fwd_max_v and lv_fwd_max_v, the largest forward bias of any bulk junction, beside hv_max_v and lv_max_v (exists).
+   * - C1
+     - A start-up row measured against the end of the run passes a converter that deadlocks at VIN or stalls at 2 V.
+     - high
+     - Each burst must end settled and above a floor (2.75 VIN unloaded, 2.5 VIN at 50 uA), or the testbench prints no figure and the row fails.
+     - startup and startup_loaded (exist).
+   * - C2
+     - ss_cold, 0.9 V, 50 uA at enable: a bypass released by a CLK count before the cell has pumped lets the load pull VOUT below VIN, and the level shifters lose their rail.
+     - high
+     - The bypass timer counts completed pump cycles (one pclk edge from the phase generator each), not CLK edges, so a stretched start-up keeps the bypass on longer.
+     - startup_loaded, a project row at ss_cold and 0.9 V (exists).
+   * - C3
+     - ss_cold, 0.9 V, restart after a burst: charge left on C2 can hold S4's replica on, so the phase generator waits at the next enable.
+     - medium
+     - None needed so far (see below).
+     - The startup testbench parks for 1 us and enables again, and reports the slower t90 (exists).
+
+Block results
+-------------
+
+R1, level shifter into the S7 buffer chain and the 40 um S7 gate, ``python3 scripts/blocksim.py benches/blocks/ls.sp --corner ss_cold --param vh=VOUT`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - S7 on delay
+     - S7 off delay
+     - Gate swing
+   * - ss_cold, VIN = VOUT = 0.9 V
+     - 20.0 ns
+     - 26.7 ns
+     - 0 V to 0.9 V
+   * - ss_cold, VIN = VOUT = 0.9 V, mismatch seeds 1 to 4
+     - 19.3 to 21.1 ns
+     - 26.2 to 27.2 ns
+     - 0 V to 0.9 V
+   * - ss_cold, VIN 0.9 V, VOUT 2.65 V
+     - 2.46 ns
+     - 2.78 ns
+     - 0 V to 2.65 V
+   * - ss_cold, VIN 0.9 V, VOUT 2.65 V, mismatch seeds 1 to 8
+     - 2.31 to 2.66 ns
+     - 2.71 to 2.85 ns
+     - 0 V to 2.65 V
+
+R2, power stage with the phase generator and the logic replaced by sources, worst value over the last 24 pump cycles of a 6 us run, ``python3 scripts/blocksim.py benches/blocks/overlap.sp --corner CORNER --param iout=I`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot, 1.1 V, no load
+     - tt, 1.0 V, 50 uA
+   * - S2 NMOS gate-source voltage at a b1 gate edge
+     - -1.08 V
+     - -0.96 V
+   * - S2 PMOS source-gate voltage at a b1 gate edge
+     - -0.98 V
+     - -0.76 V
+   * - S4 source-gate voltage at a b1 gate edge
+     - 0.012 V
+     - 0.035 V
+   * - S4 source-gate voltage at a b2 gate edge
+     - 0.043 V
+     - 0.057 V
+   * - S7 source-gate voltage at a b2 gate edge
+     - 0.041 V
+     - 0.057 V
+   * - b1 range
+     - -0.029 V to 1.151 V
+     - -0.029 V to 1.047 V
+   * - b2 range
+     - -0.035 V to 1.148 V
+     - -0.030 V to 1.044 V
+   * - reverse charge through S7 per cycle
+     - 1e-5 pC
+     - 5e-8 pC
+
+Every top switch is at least 0.4 V short of its threshold when a bottom-plate gate moves, and the bottom plates stay within 51 mV of the rails, so the break-before-make order holds at both corners.
