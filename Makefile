@@ -17,6 +17,9 @@ blocks: all ctrl-blocks
 	for vout in 0.9 2.65; do \
 	  python3 scripts/blocksim.py benches/blocks/ls.sp --corner ss_cold --param vh=$$vout || status=1; \
 	done; \
+	for level in 0 1; do \
+	  python3 scripts/blocksim.py benches/blocks/ls_powerup.sp --corner ss_cold --param vh=0.9 --param level=$$level || status=1; \
+	done; \
 	for seed in 1 2 3 4 5 6 7 8; do \
 	  python3 scripts/blocksim.py benches/blocks/ls.sp --corner ss_cold --param vh=2.65 --mismatch --seed $$seed || status=1; \
 	done; \

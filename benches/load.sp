@@ -2,8 +2,9 @@ fib3x into 50 uA from the running state
 .include spice/fib3x.spice
 .include benches/running.inc
 
-* state of a running converter, every storage node included
-.include benches/running_loaded.ic
+* vout at the start, as a multiple of vin
+.param vout_ratio=2.72
+
 .option method=gear reltol=1e-3
 
 iload vout 0 50u

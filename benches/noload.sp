@@ -2,8 +2,9 @@ fib3x unloaded from the running state
 .include spice/fib3x.spice
 .include benches/running.inc
 
-* state of a running converter, every storage node included
-.include benches/running_unloaded.ic
+* vout at the start, as a multiple of vin
+.param vout_ratio=2.9
+
 .option method=gear reltol=1e-3
 
 .include benches/settle.inc

@@ -28,7 +28,7 @@ Findings
    * - R3
      - The bypass empties COUT while EN is low and for 8 cycles after, so a load or no-load run that starts from a precharge is a start-up.
      - high
-     - The load and no-load testbenches start from a snapshot of a running converter (every node, the logic past the bypass release) and measure once the period mean has settled.
+     - The load and no-load testbenches start in the running state (EN high, the flip-flops set by .ic past the bypass release, the capacitors and switch gates set to their running levels) and measure once the period mean has settled.
      - load and noload print the window's starting VOUT and its period-mean slope (exist, figures below).
    * - R4
      - ss and 85 C, 1.0 V, 50 uA: the current drawn from VOUT by the core and the dead time were left out of the VOUT budget.
@@ -79,21 +79,27 @@ R1, level shifter into the S7 buffer chain and the 40 um S7 gate, ``python3 scri
      - S7 off delay
      - Gate swing
    * - ss_cold, VIN = VOUT = 0.9 V
-     - 20.0 ns
-     - 26.7 ns
+     - 27.3 ns
+     - 38.8 ns
      - 0 V to 0.9 V
    * - ss_cold, VIN = VOUT = 0.9 V, mismatch seeds 1 to 4
-     - 19.3 to 21.1 ns
-     - 26.2 to 27.2 ns
+     - 26.2 to 28.8 ns
+     - 38.0 to 40.3 ns
      - 0 V to 0.9 V
    * - ss_cold, VIN 0.9 V, VOUT 2.65 V
-     - 2.46 ns
-     - 2.78 ns
+     - 2.67 ns
+     - 3.14 ns
      - 0 V to 2.65 V
    * - ss_cold, VIN 0.9 V, VOUT 2.65 V, mismatch seeds 1 to 8
-     - 2.31 to 2.66 ns
-     - 2.71 to 2.85 ns
+     - 2.51 to 2.88 ns
+     - 3.06 to 3.21 ns
      - 0 V to 2.65 V
+   * - tt, VIN 1.0 V, VOUT 3.0 V
+     - 1.68 ns
+     - 2.06 ns
+     - 0 V to 3.0 V
+
+``benches/blocks/ls_powerup.sp`` ramps VOUT from zero to 0.9 V over 1 us with the input held (ss_cold, ``--param vh=0.9 --param level=L``). Before the power-up capacitors were added both latch nodes stayed near 0.45 V (doc/failures.md). Now, 0.9 us after the ramp, q is 0.8 uV with the input low and 0.9000 V with it high, and the S7 gate is at 0.9 V and 7 pV.
 
 R2, power stage with the phase generator and the logic replaced by sources, worst value over the last 24 pump cycles of a 6 us run, ``python3 scripts/blocksim.py benches/blocks/overlap.sp --corner CORNER --param iout=I`` (schematic):
 

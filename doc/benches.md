@@ -11,7 +11,7 @@
 Every testbench feeds CLK (12.5 MHz) and EN through 1 kohm with 1 ns edges and loads READY with a standard-cell inverter.
 
 ## Running state
-The load and no-load testbenches start from a snapshot of a running converter, so they skip the start-up and the bypass. benches/running_loaded.ic and benches/running_unloaded.ic hold the voltage of every node of fib3x, taken from a start-up run at the typical corner (1.0 V, 50 uA or no load) exactly 150 clock periods after power-up, by scripts/snapshot.py. The values are scaled to the supply of the run, and the transient starts from them with uic. The logic is then past the bypass release with READY high, and C1, C2 and COUT hold their running charge.
+The load and no-load testbenches start in the running state, so they skip the start-up and the bypass. EN is high from the start, the flip-flops of the logic are set by benches/ctrl_running.ic (written by scripts/gen_ctrl.py) to their state past the bypass release with READY high, and benches/running.inc sets C1, C2 and COUT to their running charge in phase A, 20 ns before a rising CLK edge, with the switch gates at their phase-A levels. VOUT starts at 2.72 VIN loaded and 2.9 VIN unloaded. The transient starts from these values with uic. The inner node of every cap_cmim unit (between its series resistor and its capacitor) is set as well, because a unit charged on one side only would pass amperes through its 55 mohm resistor in the first step.
 
 A window is the last 8 clock periods of the run, from a rising CLK edge. It counts as settled when its mean VOUT lies within 1 mV of the mean of the 8 periods before it. An unsettled window prints no figure, so every row of the testbench fails.
 
