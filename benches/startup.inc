@@ -6,6 +6,10 @@ vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 39n 80n)
 rclk clk_source clk 1k
 ven en_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 12.5u {vdd} 12.501u 0 13.5u 0 13.501u {vdd})
 ren en_source en 1k
+
+* wiring and input load of the chip at clk and en, seen through the 1 kohm sources
+cclk_wire clk 0 50f
+cen_wire en 0 50f
 xdut vin vout 0 clk en ready fib3x
 xready ready_load ready vin 0 sg13g2_inv_1
 

@@ -20,7 +20,7 @@ EDGE = 1e-9
 SUPPLY_EDGE = 10e-9
 EN_STEPS = [(0.2e-6, 1), (12e-6, 0), (13e-6, 1)]
 STOP = 20e-6
-STEP = 1e-9
+STEP = 0.2e-9
 SAVE_PER_LINE = 8
 
 FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix|fatal", re.I)
@@ -72,9 +72,12 @@ def deck(header, netlist, top, nets, vdd, stop=STOP, steps=EN_STEPS, raw="stress
         "rclk clk_source clk 1k",
         f"ven en_source 0 {enable_wave(vdd, steps, EDGE)}",
         "ren en_source en 1k",
+        "cclk_wire clk 0 50f",
+        "cen_wire en 0 50f",
         f"xdut {' '.join(TOP_NODES)} {TOP_CELL}",
+        "xready_load ready_load ready vin 0 sg13g2_inv_1",
         "",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-3",
         *save_lines,
         f".tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
         "",

@@ -391,7 +391,7 @@ def test_deck_stimulus():
     assert "rclk clk_source clk 1k" in lines and "ren en_source en 1k" in lines
     assert "xdut vin vout 0 clk en ready fib3x" in lines
     assert ".save v(clk) v(xdut.boost) v(vout)" in lines
-    assert ".tran 1e-09 2e-05 0 1e-09" in lines
+    assert ".tran 2e-10 2e-05 0 2e-10" in lines
 
     clock = next(line for line in lines if line.startswith("vclk")).split("(")[1].rstrip(")").split()
     low, high, delay, rise, fall, width, period = (float(word) for word in clock)

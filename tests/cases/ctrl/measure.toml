@@ -177,6 +177,9 @@ ready = [1]
 clk = [0, [20, 1], [60, 0], [100, 1], [140, 0], [180, 1], [220, 0], [260, 1], [300, 0]]
 gclk = [0, [20.5, 1], [60.5, 0], [100.5, 1], [140.5, 0], [180.5, 1], [220.5, 0], [260.5, 1], [285.5, 0]]
 [case.expect]
+start_bypass_max_v = [0, 0.001]
+start_ready_min_v = [1, 0.001]
+start_run_min_v = [1, 0.001]
 bypass_max_v = [0, 0.001]
 ready_min_v = [1, 0.001]
 run_min_v = [1, 0.001]
@@ -196,6 +199,9 @@ ready = [1]
 clk = [0, [20, 1], [60, 0], [100, 1], [140, 0], [180, 1], [220, 0], [260, 1], [300, 0]]
 gclk = [0, [20.5, 1], [45.5, 0], [100.5, 1], [140.5, 0], [180.5, 1], [220.5, 0], [260.5, 1], [300.5, 0]]
 [case.expect]
+start_bypass_max_v = [0, 0.001]
+start_ready_min_v = [1, 0.001]
+start_run_min_v = [1, 0.001]
 bypass_max_v = [0, 0.001]
 ready_min_v = [1, 0.001]
 run_min_v = [1, 0.001]
@@ -215,12 +221,50 @@ ready = [1, [200, 0.7], [210, 1]]
 clk = [0, [20, 1], [60, 0], [100, 1], [140, 0], [180, 1], [220, 0], [260, 1], [300, 0]]
 gclk = [0, [100.5, 1], [140.5, 0], [180.5, 1], [220.5, 0], [260.5, 1], [300.5, 0]]
 [case.expect]
+start_bypass_max_v = [0, 0.001]
+start_ready_min_v = [1, 0.001]
+start_run_min_v = [1, 0.001]
 bypass_max_v = [0.4, 0.001]
 ready_min_v = [0.7, 0.001]
 run_min_v = [1, 0.001]
 gclk_first_delay_ns = [80.5, 0.05]
 gclk_missed = [1, 0]
 gclk_min_high_ns = [40, 0.2]
+
+[[case]]
+name = "running_uic_start"
+deck = "benches/blocks/ctrl_running.sp"
+stop_ns = 400
+[case.signals]
+en = [1]
+run = [0.4, [1, 1]]
+bypass = [0.5, [1, 0]]
+ready = [0.9, [1, 1]]
+clk = [0, [20, 1], [60, 0], [100, 1], [140, 0], [180, 1], [220, 0], [260, 1], [300, 0]]
+gclk = [0, [20.5, 1], [60.5, 0], [100.5, 1], [140.5, 0], [180.5, 1], [220.5, 0], [260.5, 1], [300.5, 0]]
+[case.expect]
+start_bypass_max_v = [0.5, 0.001]
+start_ready_min_v = [0.9, 0.001]
+start_run_min_v = [0.4, 0.001]
+bypass_max_v = [0, 0.001]
+ready_min_v = [1, 0.001]
+run_min_v = [1, 0.001]
+gclk_first_delay_ns = [0.5, 0.05]
+gclk_missed = [0, 0]
+gclk_min_high_ns = [40, 0.2]
+
+[[case]]
+name = "running_too_short"
+deck = "benches/blocks/ctrl_running.sp"
+stop_ns = 15
+fails = true
+[case.signals]
+en = [1]
+run = [1]
+bypass = [0]
+ready = [1]
+clk = [0, [5, 1], [10, 0]]
+gclk = [0, [5.5, 1], [10.5, 0]]
 
 [[case]]
 name = "running_gclk_never_rises"
