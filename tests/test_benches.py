@@ -1,10 +1,10 @@
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from deckrun import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = tomllib.loads((ROOT / "tests" / "cases" / "benches" / "measure.toml").read_text())
@@ -15,7 +15,6 @@ BENCHES = {
     "startup": "benches/startup.sp",
     "startup_loaded": "benches/startup_loaded.sp",
 }
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 UNSETTLED = re.compile(r"window not settled, period mean moved (\S+) V")
 BURST = re.compile(r"burst (\d+) final (\S+) V drift (\S+) V t90 (\S+) us")
 
@@ -100,11 +99,7 @@ def case_deck(case):
 
 
 def run_case(case, folder):
-    deck = folder / "case.sp"
-    deck.write_text(case_deck(case))
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "blocksim.py"), str(deck), "--corner", "tt",
-                             "--out", str(folder / "run")], capture_output=True, text=True)
-    figures = {match.group(1): float(match.group(2)) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
+    returncode, figures, stderr = run_deck(case_deck(case), folder)
 
     # bench messages that carry a number
     log = folder / "run" / "run.log"
@@ -115,7 +110,7 @@ def run_case(case, folder):
             burst = match.group(1)
             for name, value in zip(("final_v", "drift_v", "t90_us"), match.groups()[1:]):
                 figures[f"burst{burst}_{name}"] = float(value)
-    return result.returncode, figures, result.stderr
+    return returncode, figures, stderr
 
 
 def resolved(case):

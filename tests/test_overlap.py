@@ -1,10 +1,10 @@
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from deckrun import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "blocks" / "overlap.sp"
@@ -12,7 +12,6 @@ MEASURE = tomllib.loads((ROOT / "tests" / "cases" / "overlap" / "measure.toml").
 CASES = MEASURE["case"]
 CORE_NODES = ["g1", "g3", "g5", "g6", "g2n", "g2p", "g4", "g7"]
 TOP_NODES = ["vin", "vout", "t1", "t2", "b1", "b2"]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # the deck runs 6 us, and test signals have 1 ns edges centred on their step times
 STOP_NS = 6000.0
@@ -78,12 +77,7 @@ def case_deck(case):
 
 
 def run_case(case, folder):
-    deck = folder / "case.sp"
-    deck.write_text(case_deck(case))
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "blocksim.py"), str(deck), "--corner", "tt",
-                             "--out", str(folder / "run")], capture_output=True, text=True)
-    figures = {match.group(1): float(match.group(2)) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
-    return result.returncode, figures, result.stderr
+    return run_deck(case_deck(case), folder)
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
