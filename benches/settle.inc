@@ -16,11 +16,20 @@ meas tran vout_mean avg v(vout) from=$&window_from to=$&window_to
 meas tran vout_before avg v(vout) from=$&before_from to=$&window_from
 meas tran vout_start find v(vout) at=$&window_from
 let drift = vout_mean - vout_before
-let settled = abs(drift) lt 1m
-let slope_mv_per_us = drift/(window*period)*1e-3
-echo "vout_window_start_v = $&vout_start"
-echo "vout_slope_mv_per_us = $&slope_mv_per_us"
-if settled = 0
-  echo "window not settled, period mean moved $&drift V"
+
+* a run that stopped early, on an error or an interruption, ends short of stop and has no window
+let reached = time[length(time)-1]
+let settled = 0
+if reached lt stop - 0.1n
+  echo "simulation stopped at $&reached s, before its end"
+else
+  let slope_mv_per_us = drift/(window*period)*1e-3
+  echo "vout_window_start_v = $&vout_start"
+  echo "vout_slope_mv_per_us = $&slope_mv_per_us"
+  if abs(drift) lt 1m
+    let settled = 1
+  else
+    echo "window not settled, period mean moved $&drift V"
+  end
 end
 .endc

@@ -21,16 +21,26 @@ let burst_end = 12.5u
 let stop = 25.5u
 tran 0.2n $&stop uic
 
+* a run that stopped early, on an error or an interruption, ends short of stop
+let reached = time[length(time)-1]
+
+* a failed measure keeps its old value, so each starts from a value that fails its check
 let last = stop - 1n
+let vin_level = 1e3
 meas tran vin_level find v(vin) at=$&last
 let floor = floor_ratio*vin_level
 let half = vin_level/2
 
-* each burst must settle above the floor; t90 is taken against its own final value
+* each burst must settle above the floor and cross 90% of its own final value before its end;
+* it counts only when every check has passed, so a check that cannot be evaluated is a miss
 let worst = 0
-let failed = 0
+let good = 0
 let burst = 1
 while burst le 2
+  let t_enable = 1
+  let final = 0
+  let previous = 1e3
+  let t_target = 1
   if burst = 1
     let end = burst_end
     meas tran t_enable when v(en)=half rise=1
@@ -46,25 +56,27 @@ while burst le 2
   let target = 0.9*final
   meas tran t_target when v(vout)=target rise=1 td=$&t_enable
   let t90 = 1e6*(t_target - t_enable)
-  if t_target gt end
-    let failed = 1
-  end
   echo "burst $&burst final $&final V drift $&drift V t90 $&t90 us"
-  if abs(drift) gt 2m
-    let failed = 1
-  end
-  if final lt floor
-    let failed = 1
-  end
-  if t90 gt worst
-    let worst = t90
+  if t_target le end
+    if abs(drift) le 2m
+      if final ge floor
+        let good = good + 1
+        if t90 gt worst
+          let worst = t90
+        end
+      end
+    end
   end
   let burst = burst + 1
 end
 
-if failed = 0
+if reached lt stop - 0.1n
+  echo "simulation stopped at $&reached s, before its end"
+  let good = 0
+end
+if good = 2
   echo "t90_us = $&worst"
 else
-  echo "start-up failed: a burst ended unsettled or below its floor"
+  echo "start-up failed: a burst ended unsettled, below its floor or without crossing 90%, or the run stopped early"
 end
 .endc

@@ -95,6 +95,10 @@ def case_deck(case):
     if "en" in signals or not case["bench"].startswith("startup"):
         lines.append(f"ven en_source 0 {waveform(signals.get('en', level))}")
         lines.append("ren en_source en 1k")
+
+    # a run cut short, as one that ends on "timestep too small" is
+    if "stop_ns" in case:
+        lines += [".control", f"stop when time > {case['stop_ns']}n", ".endc"]
     return "\n".join(lines) + "\n" + measurement(BENCHES[case["bench"]]) + ".end\n"
 
 
@@ -139,7 +143,8 @@ def test_measurement(case, tmp_path):
         assert returncode != 0, f"case passed with {figures}"
         return
     if case.get("outcome") == "no_figure":
-        assert returncode != 0 or not withheld, f"{withheld} printed with {figures}"
+        # the figure must be missing from the log whether or not the run also reported an error
+        assert not withheld, f"{withheld} printed with {figures}"
         return
     assert returncode == 0, errors
     for name, (value, tolerance) in case.get("expect", {}).items():

@@ -136,6 +136,14 @@ unsettled_drift_v = [-0.0064, 0.00002]
 
 # a case that must fail is the base case with one input removed or moved, and the
 # base case must run clean
+# the run stops 0.5 ns past the window's end and 1 ns short of its own, so every measure succeeds
+[[case]]
+name = "load_stopped_early"
+base = "load_flat"
+outcome = "no_figure"
+absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua", "vout_window_start_v", "vout_slope_mv_per_us"]
+stop_ns = 5141
+
 [[case]]
 name = "load_without_s7"
 base = "load_flat"
@@ -206,6 +214,14 @@ is7_ua = 10
 [case.expect]
 vout_slope_mv_per_us = [10.0, 0.02]
 unsettled_drift_v = [0.0064, 0.00002]
+
+# the run stops 0.5 ns past the window's end and 1 ns short of its own, so every measure succeeds
+[[case]]
+name = "noload_stopped_early"
+base = "noload_pulses"
+outcome = "no_figure"
+absent = ["iin_ua", "vout_window_start_v", "vout_slope_mv_per_us"]
+stop_ns = 5141
 
 [[case]]
 name = "noload_without_vout"
@@ -373,3 +389,26 @@ name = "startup_without_en"
 base = "startup_second_slower"
 outcome = "error"
 drop = ["en"]
+
+# the run stops 0.5 us before its end, after both bursts have crossed 90 %
+[[case]]
+name = "startup_stopped_early"
+base = "startup_second_slower"
+outcome = "no_figure"
+absent = ["t90_us"]
+stop_ns = 25000
+
+# the run stops in the first burst, 2.94 us from the start, as one that ends on "timestep too small" does
+[[case]]
+name = "startup_stopped_in_first_burst"
+base = "startup_second_slower"
+outcome = "no_figure"
+absent = ["t90_us"]
+stop_ns = 2940
+
+[[case]]
+name = "startup_loaded_stopped_early"
+base = "startup_loaded_first_low"
+outcome = "no_figure"
+absent = ["t90_us"]
+stop_ns = 25000

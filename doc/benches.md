@@ -8,12 +8,25 @@
 | startup_loaded | plain deck, benches/startup_loaded.sp | zero, 50 uA | 25.5 us | t90_us | startup_loaded (project row) |
 | stress | command, benches/stress.py | zero, no load, 1.1 V | 20 us | hv_max_v, lv_max_v, hv_fwd_max_v, lv_fwd_max_v | stress_hv, stress_lv |
 
-Every testbench feeds CLK (12.5 MHz) and EN through 1 kohm with 1 ns edges, with 50 fF of wiring and input load on each, and loads READY with a standard-cell inverter. The maximum time step is 0.2 ns. With no capacitance of their own on CLK and EN, runs with a longer step, and some with this one, stopped on "timestep too small" at those nodes.
+Every testbench feeds CLK (12.5 MHz) and EN through 1 kohm with 1 ns edges, with 50 fF of wiring and input load on each, and loads READY with a standard-cell inverter. The maximum time step is 0.2 ns. With no capacitance of their own on CLK and EN, runs with a longer step, and some with this one, stopped on "timestep too small" at those nodes. With it, 7 of the 26 runs of the sign-off run still stopped that way, each during or shortly after a CLK edge (doc/failures.md).
 
 ## Running state
 The load and no-load testbenches start in the running state, so they skip the start-up and the bypass. EN is high from the start, the flip-flops of the logic are set by benches/ctrl_running.ic (written by scripts/gen_ctrl.py) to their state past the bypass release with READY high, and benches/running.inc sets C1, C2 and COUT to their running charge in phase A, 20 ns before a rising CLK edge, with the switch gates at their phase-A levels. VOUT starts at 2.72 VIN loaded and 2.9 VIN unloaded. The transient starts from these values with uic. The inner node of every cap_cmim unit (between its series resistor and its capacitor) is set as well, because a unit charged on one side only would pass amperes through its 55 mohm resistor in the first step.
 
-A window is the last 8 clock periods of the run, from a rising CLK edge. It counts as settled when its mean VOUT lies within 1 mV of the mean of the 8 periods before it. An unsettled window prints no figure, so every row of the testbench fails.
+A window is the last 8 clock periods of the run, from a rising CLK edge. It counts as settled when its mean VOUT lies within 1 mV of the mean of the 8 periods before it. An unsettled window, or a run that ended before its stop time, prints no figure, so every row of the testbench fails.
 
 ## Start-up
-The start-up testbench ramps VIN from zero in 100 ns, raises EN at 0.5 us, parks the converter for 1 us from 12.5 us and enables it again at 13.5 us. Each burst must end settled (the last 8 periods within 2 mV of the 8 before) and above 2.75 VIN, or no figure is printed. t90_us is the slower of the two bursts, each measured from its EN edge to the first crossing of 90% of its own final value.
+The start-up testbench ramps VIN from zero in 100 ns, raises EN at 0.5 us, parks the converter for 1 us from 12.5 us and enables it again at 13.5 us. Each burst must end settled (the last 8 periods within 2 mV of the 8 before) and above 2.75 VIN unloaded (2.5 VIN in the loaded testbench), and the run must reach its stop time, or no figure is printed. A burst counts only when each of its checks has passed, so a measure that fails is a miss. t90_us is the slower of the two bursts, each measured from its EN edge to the first crossing of 90% of its own final value.
+
+## Time
+The CPU time of each testbench on one core at the typical corner, from the sign-off run (`signoff run signoff/fibtripler.toml` on the schematic, started by `.ci/run` on a clean clone on 2026-12-23). Each ngspice run is single-threaded and ran on a core of its own, with up to eight runs at once on eight cores, so its wall time is its CPU time. The budget is the plan's, from the architecture's table of benches.
+
+| Bench | Run at tt | Time | Budget a run | Runs in the sign-off run |
+|---|---|---|---|---|
+| load | 1.0 V, 27 C, 5.14 us | 24.0 min | 3 min | 10 |
+| noload | 1.0 V, 27 C, 5.14 us | 19.7 min | 2 min | 1 |
+| startup | 0.9 V, 25.5 us | 106.6 min | 6 min | 11 |
+| startup_loaded | runs at ss_cold only: 0.9 V, -20 C, 25.5 us | 37.9 min; VOUT stayed below VIN, so the run had little switching | none | 1 |
+| stress | 1.1 V, 20 us | stopped at 15.94 us after 31.4 min | 8 min | 3 |
+
+The start-up runs at ss_cold took 106 to 113 min where they ran through. The whole `.ci/run` took 2 h 50 min on eight cores, of which the sign-off run took 10,194 s,, against the plan's 17 minutes before faults and layout checks; its start-up and stress runs are the long pole. The benches run about ten times slower than the plan's rates. Every run is held to a 0.2 ns step; where the time goes inside a step has not been measured.
