@@ -58,7 +58,7 @@ Findings
    * - C2
      - ss_cold, 0.9 V, 50 uA at enable: a bypass released by a CLK count before the cell has pumped lets the load pull VOUT below VIN, and the level shifters lose their rail.
      - high
-     - The bypass timer counts completed pump cycles (one pclk edge from the phase generator each), not CLK edges, so a stretched start-up keeps the bypass on longer.
+     - The bypass timer counts completed pump cycles (one pclk edge from the phase generator each), not CLK edges, so a stretched start-up keeps the bypass on longer. Not enough, as the run shows: the release has still to wait for VOUT to stand above VIN.
      - startup_loaded, a project row at ss_cold and 0.9 V (exists). The case holds: in the sign-off run VOUT ended both bursts at 0.27 V and 0.28 V. At a rail of 0.815 V the read-back is so slow that 8 pump cycles took microseconds, and the bypass was released before the cell could carry the load (doc/failures.md). Still open, listed.
    * - C3
      - ss_cold, 0.9 V, restart after a burst: charge left on C2 can hold S4's replica on, so the phase generator waits at the next enable.
