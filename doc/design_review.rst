@@ -44,7 +44,7 @@ Findings
      - The CPU time of the testbenches exceeds the plan's budget.
      - medium
      - Running-state start, a 25 us start-up run, at most ten flip-flops, and a table of measured times.
-     - doc/benches.md holds the time of each testbench on one core at the typical corner, and the time of the whole sign-off run (exists). The finding holds: a load run takes 24 min against the plan's 3, a start-up run 106 min against 6, and the whole sign-off run 2 h 50 min on eight cores against the plan's 17 minutes. Open.
+     - doc/benches.md holds the time of each testbench on one core at the typical corner, and the time of the whole sign-off run (exists). The finding holds: a load run takes 24 min against the plan's 3, a start-up run 106 min against 6, and the whole sign-off run 2 h 50 min on eight cores against the plan's 17 minutes, past the 2 hours of continuous integration. The sign-off configuration now leaves the start-up testbench out (benches/startup.toml runs it by hand), so startup and startup_mismatch stand pending with the figures of the whole run. Open, listed.
    * - R7
      - ff_hot, 1.1 V, EN falls in steady state: SB pulls VOUT to VIN while t2 holds about 3 VIN.
      - high

@@ -29,8 +29,8 @@ Every figure below is from the schematic (no block is drawn yet), from one whole
 | efficiency_stretch | min 70 %, stretch goal | tt, 1.0 V, 27 C, 50 uA | 56.2 % | not met, stretch goal |
 | ripple | max 40 mV | every corner, 50 uA | 27.5 mV at tt, 25.2 mV at ss_cold; the run at ff_hot stopped at 1.95 us | pending |
 | noload_current | max 150 uA | tt, 1.0 V, 27 C, no load | 98.2 uA | met |
-| startup | max 20 us | every corner at 0.9 V, no load, two bursts | 2.91 us at tt, 4.92 us at ss_cold; the run at ff_hot stopped at 2.94 us | pending |
-| startup_mismatch | max 20 us | ss_cold, 0.9 V, 8 mismatch samples | samples 4 to 7: 4.60 to 5.08 us; samples 2, 3 and 8 stalled at the first enable and ended that burst at 0.900 V; the run of sample 1 stopped at 8.14 us | pending |
+| startup | max 20 us | every corner at 0.9 V, no load, two bursts | 2.91 us at tt, 4.92 us at ss_cold; the run at ff_hot stopped at 2.94 us | pending; run by hand, not by continuous integration (below) |
+| startup_mismatch | max 20 us | ss_cold, 0.9 V, 8 mismatch samples | samples 4 to 7: 4.60 to 5.08 us; samples 2, 3 and 8 stalled at the first enable and ended that burst at 0.900 V; the run of sample 1 stopped at 8.14 us | pending; run by hand, not by continuous integration (below) |
 | startup_loaded (own row) | max 20 us | ss_cold, 0.9 V, 50 uA from enable | no figure: VOUT ended both bursts at 0.27 V and 0.28 V, below VIN, after the bypass was released | pending |
 | stress_hv | max 3.6 V | every corner at 1.1 V, no load, enable, park and re-enable | no figure: the runs stopped at 15.94 us (tt), 3.19 us (ss_cold) and 17.58 us (ff_hot) | pending |
 | stress_lv | max 1.32 V | every corner at 1.1 V, no load, enable, park and re-enable | no figure: the same three runs | pending |
@@ -51,6 +51,12 @@ The tests, as continuous integration runs them:
     make test
 
 Continuous integration (`.ci/run`) builds the logic netlist from its source, runs `make test`, then `signoff run signoff/fibtripler.toml` whole, and prints signoff/pending. `signoff` is a required tool, installed on the build machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+Continuous integration has 2 hours on eight cores, and the whole sign-off run took 2 h 50 min, 14.8 core-hours of it in the 11 runs of the start-up testbench. signoff/fibtripler.toml therefore leaves the start-up testbench out, so its rows startup and startup_mismatch fail there and stand in signoff/pending, and the figures above for them come from the sign-off run. benches/startup.toml holds that testbench alone, for a run by hand, which at one corner also starts the eight mismatch samples:
+
+    signoff sim benches/startup.toml startup --corner tt
+
+Making the testbenches cheap enough to bring it back is open (doc/failures.md, "Sign-off longer than continuous integration allows").
 
 ## Blocks
 

@@ -43,3 +43,6 @@ In `signoff run signoff/fibtripler.toml`, the start-up testbench at ss_cold and 
 
 ## Loaded start-up collapses after the bypass release
 In the sign-off run, the loaded start-up testbench (startup_loaded, ss_cold, 0.9 V, 50 uA from enable) ended both bursts with VOUT at 0.27 V and 0.28 V, below VIN, and printed no figure. A rerun of the same deck for 3 us with every node saved (schematic) showed how it began. With the bypass on, the load held VOUT at 0.815 V. Phase A was requested at 0.66 us. On that rail S7's gate took 0.6 us to fall, and S7's replica, with about 0.8 V of source-gate voltage, took another 1.4 us to beat its 1 uA sink, so the first phase A lasted 2.0 us against a 40 ns half period. The bypass timer counts completed pump cycles, and cycles this slow cannot carry 50 uA. The 3 us rerun did not reach the release, but the bypass must have been released, since with it on VOUT held 0.815 V, and the run ended at 0.27 V. Counting pump cycles is therefore not the evidence that the second review asked for. Not fixed yet; startup_loaded is on the pending list. The fix has to release the bypass only once VOUT stands above VIN under load, for example on a comparison of VOUT with VIN. The slow read-back at a low rail is the same weakness as the start-up deadlock above.
+
+## Sign-off longer than continuous integration allows
+The whole `.ci/run` on a clean clone took 2 h 50 min on eight cores (2026-12-23), and continuous integration stops at 2 hours, so that submission did not land. The runs of the sign-off took about 21 core-hours, 14.8 of them in the 11 start-up runs, each up to 113 min. The cause is the cost of a whole-circuit transient on transistors: about 230 s of CPU per simulated microsecond at a 0.2 ns maximum step, 90% of it in evaluating the device models, with fib3x_ctrl holding 530 of the about 840 MOS transistors (doc/benches.md, "Budget of continuous integration"). A longer maximum step stopped on "timestep too small" within 1 us. The start-up testbench, two bursts of 12 us at 11 runs, cannot fit 2 hours at this cost whatever else is cut. Fix taken: signoff/fibtripler.toml leaves the start-up testbench out, its rows startup and startup_mismatch stay pending with the figures of the whole run, and benches/startup.toml runs it by hand. Not fixed: bringing it back needs cheaper runs, for example logic with fewer transistors (a counter that needs no decode of seven bits) and a start-up testbench that ends each burst once it has settled.
