@@ -36,7 +36,7 @@ In the sign-off run (`signoff run signoff/fibtripler.toml`, schematic), 7 of the
 | stress | ss_cold, 1.1 V | 3.19 us, 14 ns after a falling CLK edge | clk |
 | stress | ff_hot, 1.1 V | 17.58 us, 0.7 ns into a falling CLK edge | inner node of a counter flip-flop of fib3x_ctrl |
 
-The ff load deck, rerun with its output starting at 3.9 us so that ngspice took other time points, ran through 3.95 us, so the circuit was not stuck: whether a run stops depends on the time points that ngspice takes. Which device's equations fail to converge has not been found. The ss_cold stress deck, rerun unchanged outside the sign-off run, stopped at the same 3.19414 us on the same node, so a stop repeats. Not fixed yet; the rows these runs serve are on the pending list. A fix must hold at every corner, so it waits for a whole run. reltol = 1e-4, which the kit notes name, doubled the CPU time of the load deck at tt (238 s to 472 s of user time for 0.8 us, run beside the sign-off run), which would take a whole sign-off run past eight hours on eight cores, so it is not taken in this cut. Two variants of the ss_cold stress deck, cut to 4.2 us, both ran past 3.19 us: reltol = 1e-4 with 1.5 times the CPU time per simulated microsecond (384 s against 254 s), and trtol = 1 in place of 7 with 1.3 times (329 s). Since other time points alone also ran past a stop, one pass shows little, and the fix will be chosen on a whole run.
+The ff load deck, rerun with its output starting at 3.9 us so that ngspice took other time points, ran through 3.95 us, so the circuit was not stuck: whether a run stops depends on the time points that ngspice takes. Which device's equations fail to converge has not been found. The ss_cold stress deck, rerun unchanged outside the sign-off run, stopped at the same 3.19414 us on the same node, so a stop repeats. Not fixed yet; the rows these runs serve are on the pending list. A fix must hold at every corner, so it waits for a whole run. reltol = 1e-4, which the kit notes name, doubled the CPU time of the load deck at tt (238 s to 472 s of user time for 0.8 us, run beside the sign-off run), which would take a whole sign-off run past eight hours on eight cores, so it is not taken in this cut. Two variants of the ss_cold stress deck, cut to 4.2 us, both ran past 3.19 us: reltol = 1e-4 with 1.5 times the CPU time per simulated microsecond (384 s against 254 s), and trtol = 1 in place of 7 with 1.3 times (329 s). Since other time points alone also ran past a stop, one pass shows little, and the fix will be chosen on a whole run. A longer maximum step makes the stops frequent, which gives a quick test: the load deck of the sign-off run at tt with a 1 ns step stopped at 0.16 us, and with 0.5 ns at 0.83 us, each at a node of fib3x_ctrl (schematic, 2026-12-23). With that 1 ns step, gmin = 1e-10, itl4 = 100, rshunt = 1e9 and the trapezoidal method still stopped within 0.2 us; cshunt = 1e-16 and 1e-15 (a capacitor from every node to ground) stopped later, at 0.42 us and 0.88 us; vntol = 1e-4 with a 0.5 ns step, and with abstol = 1e-10 at 0.5 ns or 1 ns (also on the start-up deck), stopped within 1.2 us. cshunt = 1e-14 ran through but moved the circuit: after 24 periods VOUT stood at 2.44 V and falling, against 2.72 V, and even 1e-15 lowered it by 13 mV, so no cshunt is taken. In the 1 ns run, at 0.16 us, the saved nodes of the logic sat within a few microvolts of their rails when the step collapsed, with no edge under way, so the stop is a failure of the solver to converge at any step rather than a fast edge.
 
 ## Start-up deadlock on the S4 read-back under mismatch
 In `signoff run signoff/fibtripler.toml`, the start-up testbench at ss_cold and 0.9 V with mismatch sample 3 ended both bursts with VOUT at 0.900 V, the bypass level, and printed no figure, since each burst must end above 2.75 VIN. Its measure against the run's own end would have given 0.28 us. Rerunning the same deck for 2.5 us with every node saved (schematic) showed the cause. The first pump cycles were cut short, and C1 was left at -0.3 V. From 1.12 us phase B was requested, and S4's gate was at VSS. S4's source t1 stood at only 0.59 V (VIN plus C1's -0.3 V), so S4 and its replica were both below threshold. The replica never beat its 1 uA sink, so the S4 read-back never reported on, the phase generator waited for it for good, and no pclk edge came to release the bypass. The read-back then measured C1's charge, not the state of S4's gate drive. Samples 2 and 8 also ended their first burst at 0.900 V and came up on the restart; they have not been traced. Not fixed yet; startup_mismatch is on the pending list. The fix has to let a phase complete once a top switch's gate has been driven, even where the switch has too little source voltage to conduct. One way is to report on from the gate level and keep the replica for the off report, which is the report that R2 needs.
