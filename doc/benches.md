@@ -34,4 +34,6 @@ The start-up runs at ss_cold took 106 to 113 min where they ran through. The who
 ## Budget of continuous integration
 Continuous integration has 2 hours on eight cores for the whole of `.ci/run`, and the sign-off run above took 2 h 50 min. Added up, its runs took about 21 core-hours, 14.8 of them in the 11 start-up runs (3 corners and 8 mismatch samples at ss_cold), 3.4 in the 10 load runs and 1.4 in the 3 stress runs that stopped early. signoff/fibtripler.toml therefore leaves the start-up testbench out; benches/startup.toml runs it by hand. The remaining runs took 5.8 core-hours in the sign-off run, about 45 to 60 minutes on eight cores.
 
+Without the start-up testbench, the whole `.ci/run` on a clean clone of the commit that left it out (a2b3a56, with an empty HOME, 2026-12-23) took 64 min (3,860 s), 3,779 s of it in the sign-off, and ended SIGNOFF OPEN. Its runs gave the same figures, and stopped at the same times, as the earlier sign-off run.
+
 Where the time goes was measured with ngspice's `rusage all` on the load deck of the sign-off run at tt, cut to 24 clock periods (1.9 us), run single-threaded beside other runs on the eight cores (schematic, 2026-12-23). Loading the matrix, that is evaluating the device models, took 391 s of the 436 s of the transient (90%), factoring and solving it 33 s. The run took 15,421 time points (2,195 of them rejected) and 57,085 Newton iterations, about 230 s of CPU per simulated microsecond. fib3x_ctrl holds 530 of the about 840 MOS transistors (its ten flip-flops alone 300), fib3x_nolap 162 and fib3x_core the rest, so the logic takes most of each model evaluation. Two changes of the simulation settings did not help. A maximum step of 0.5 ns or 1 ns in place of 0.2 ns stopped the same deck on "timestep too small" within 1 us, at nodes inside the flip-flops of fib3x_ctrl, after 11 to 15 Newton iterations per time point where 0.2 ns takes 3.7. `bypass=1` changed neither the iterations nor the time, since the kit's compiled models are evaluated at every iteration.
