@@ -2,8 +2,9 @@ fib3x into 50 uA from the running state
 .include spice/fib3x.spice
 .include benches/running.inc
 
-* vout at the start, as a multiple of vin
+* vout at the start, as a multiple of vin, and the length of the run in clock periods
 .param vout_ratio=2.72
+.csparam periods=32
 
 .option method=gear reltol=1e-3
 
@@ -13,14 +14,20 @@ iload vout 0 50u
 
 .control
 meas tran iin_mean avg i(vin) from=$&window_from to=$&window_to
+let clock_charging = (i(vclk_pin) + abs(i(vclk_pin)))/2
+meas tran iclk_mean avg clock_charging from=$&window_from to=$&window_to
 meas tran is7_mean avg @n.xdut.xcore.xs7.nsg13_hv_pmos[ids] from=$&window_from to=$&window_to
 meas tran vout_max max v(vout) from=$&window_from to=$&window_to
 meas tran vout_min min v(vout) from=$&window_from to=$&window_to
-let pin = -iin_mean*v(vin)[0]
+
+* a clock driver on vin supplies the charge that the clock input takes on each rising edge
+let pclk_mean = iclk_mean*v(vin)[0]
+let pin = -iin_mean*v(vin)[0] + pclk_mean
 let pout = vout_mean*50u
 let efficiency = 100*pout/pin
 let ripple = 1000*(vout_max - vout_min)
 let iaux = 1e6*(is7_mean - 50u)
+let pclk_uw = 1e6*pclk_mean
 * s7 carries the load and the core's own current, so less than the load means it was not read
 if is7_mean lt 50u
   echo "error: s7 current $&is7_mean A is below the load"
@@ -31,6 +38,7 @@ if settled = 1
   echo "efficiency_pct = $&efficiency"
   echo "ripple_mv = $&ripple"
   echo "iaux_ua = $&iaux"
+  echo "clock_uw = $&pclk_uw"
 end
 .endc
 .end

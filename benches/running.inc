@@ -2,33 +2,45 @@
 vin vin 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 39n 80n)
 rclk clk_source clk 1k
-ven en_source 0 pwl(0 {vdd})
+ven en_source 0 {vdd}
 ren en_source en 1k
 
-* wiring and input load of the chip at clk and en, seen through the 1 kohm sources
+* wiring and input load of the chip at clk and en, seen through the 1 kohm sources;
+* vclk_pin reads the charge that the clock input draws
 cclk_wire clk 0 50f
 cen_wire en 0 50f
-xdut vin vout 0 clk en ready fib3x
-xready ready_load ready vin 0 sg13g2_inv_1
+vclk_pin clk clk_pin 0
+xdut vin vout 0 clk_pin en fib3x
 
-* running state, in phase a just before a rising clk edge
-* the logic is past the bypass release, the switch gates hold their phase-a levels, and the
-* capacitors carry their running charge, cap_cmim's inner node included since uic starts every
-* node that is not set here from zero
+* running state in phase b, 20 ns before a rising clk edge
+* uic starts every node that is not set here from zero, so the logic, the latches, the gate
+* drive and read-back, and the plates of every capacitor unit with its inner node are set
+.param vo={vout_ratio*vdd}
 .include benches/ctrl_running.ic
-.ic v(vout)={vout_ratio*vdd} v(xdut.t1)={vdd} v(xdut.b1)=0 v(xdut.t2)={vout_ratio*vdd} v(xdut.b2)={vdd}
-.ic v(xdut.xcore.g1)={vdd} v(xdut.xcore.g3)={vdd} v(xdut.xcore.g5)=0 v(xdut.xcore.g6)=0
-.ic v(xdut.xcore.g2n)=0 v(xdut.xcore.g2p)={vout_ratio*vdd} v(xdut.xcore.g4)={vout_ratio*vdd}
-.ic v(xdut.xcore.g7)={vout_ratio*vdd} v(xdut.xcore.gb)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xc1_0.1)={vdd} v(xdut.xcaps.xc2_0.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xc1_1.1)={vdd} v(xdut.xcaps.xc2_1.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xc1_2.1)={vdd} v(xdut.xcaps.xc2_2.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xc1_3.1)={vdd} v(xdut.xcaps.xc2_3.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xc1_4.1)={vdd} v(xdut.xcaps.xc2_4.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xc1_5.1)={vdd} v(xdut.xcaps.xc2_5.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xcout_0.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_1.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_2.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xcout_3.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_4.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_5.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xcout_6.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_7.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_8.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xcout_9.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_10.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_11.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xcout_12.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_13.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_14.1)={vout_ratio*vdd}
-.ic v(xdut.xcaps.xcout_15.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_16.1)={vout_ratio*vdd} v(xdut.xcaps.xcout_17.1)={vout_ratio*vdd}
+.ic v(vout)={vo} v(xdut.t1)={2*vdd} v(xdut.b1)={vdd} v(xdut.t2)={2*vdd} v(xdut.b2)=0
+.ic v(xdut.xnolap.clkn)={vdd} v(xdut.xnolap.runn)=0 v(xdut.xnolap.ph)=0 v(xdut.xnolap.phn)={vdd}
+.ic v(xdut.xnolap.g1n)={vdd} v(xdut.xnolap.g3n)={vdd} v(xdut.xnolap.g5n)=0 v(xdut.xnolap.g6n)=0
+.ic v(xdut.ta)=0 v(xdut.tan)={vdd} v(xdut.tb)={vdd} v(xdut.tbn)=0
+.ic v(xdut.xnolap.hi1n)=0 v(xdut.xnolap.hi1)={vdd} v(xdut.xnolap.hi2n)={vdd} v(xdut.xnolap.hi2)=0
+.ic v(xdut.d1)=0 v(xdut.d3)=0 v(xdut.d5)={vdd} v(xdut.d6)={vdd}
+.ic v(xdut.xcore.n1)={vdd} v(xdut.xcore.n3)={vdd} v(xdut.xcore.n5)=0 v(xdut.xcore.n6)=0
+.ic v(xdut.g1)=0 v(xdut.g3)=0 v(xdut.g5)={vdd} v(xdut.g6)={vdd}
+.ic v(xdut.xcore.qa)=0 v(xdut.xcore.qan)={vo} v(xdut.xcore.qb)={vo} v(xdut.xcore.qbn)=0
+.ic v(xdut.xcore.xlsa.sn)={vo} v(xdut.xcore.xlsa.rn)={vo} v(xdut.xcore.xlsb.sn)={vo} v(xdut.xcore.xlsb.rn)={vo}
+.ic v(xdut.xcore.h7a)={vo} v(xdut.xcore.h7b)=0 v(xdut.xcore.g7)={vo} v(xdut.xcore.h2a)={vo} v(xdut.xcore.g2)=0
+.ic v(xdut.xcore.h4a)=0 v(xdut.xcore.h4b)={vo} v(xdut.xcore.g4)=0
+.ic v(xdut.xcore.y7)=0 v(xdut.za)={vdd} v(xdut.zan)=0 v(xdut.xcore.y4)={2*vdd} v(xdut.zb)=0 v(xdut.zbn)={vdd}
+.ic v(xdut.ona)=0 v(xdut.onb)={vdd}
+.ic v(xdut.xcore.n2c)={vo} v(xdut.xcore.c1)=0 v(xdut.xcore.gb)={vo} v(xdut.xcore.r)=0 v(xdut.xcore.rst)=0
+.ic v(xdut.xcaps.xc1_0.1)={2*vdd} v(xdut.xcaps.xc2_0.1)={2*vdd}
+.ic v(xdut.xcaps.xc1_1.1)={2*vdd} v(xdut.xcaps.xc2_1.1)={2*vdd}
+.ic v(xdut.xcaps.xc1_2.1)={2*vdd} v(xdut.xcaps.xc2_2.1)={2*vdd}
+.ic v(xdut.xcaps.xc1_3.1)={2*vdd} v(xdut.xcaps.xc2_3.1)={2*vdd}
+.ic v(xdut.xcaps.xc1_4.1)={2*vdd} v(xdut.xcaps.xc2_4.1)={2*vdd}
+.ic v(xdut.xcaps.xc1_5.1)={2*vdd} v(xdut.xcaps.xc2_5.1)={2*vdd}
+.ic v(xdut.xcaps.xcout_0.1)={vo} v(xdut.xcaps.xcout_1.1)={vo} v(xdut.xcaps.xcout_2.1)={vo}
+.ic v(xdut.xcaps.xcout_3.1)={vo} v(xdut.xcaps.xcout_4.1)={vo} v(xdut.xcaps.xcout_5.1)={vo}
+.ic v(xdut.xcaps.xcout_6.1)={vo} v(xdut.xcaps.xcout_7.1)={vo} v(xdut.xcaps.xcout_8.1)={vo}
+.ic v(xdut.xcaps.xcout_9.1)={vo} v(xdut.xcaps.xcout_10.1)={vo} v(xdut.xcaps.xcout_11.1)={vo}
+.ic v(xdut.xcaps.xcout_12.1)={vo} v(xdut.xcaps.xcout_13.1)={vo} v(xdut.xcaps.xcout_14.1)={vo}
+.ic v(xdut.xcaps.xcout_15.1)={vo} v(xdut.xcaps.xcout_16.1)={vo} v(xdut.xcaps.xcout_17.1)={vo}

@@ -1,10 +1,9 @@
-* whole clock periods from a rising clk edge; the window is the last 8 of them,
-* and it counts as settled once its mean is within 1 mV of the 8 periods before
+* whole clock periods from a rising clk edge; the window is the last 4 of them, and it
+* counts as settled once its mean is within 0.5 mV of the 4 periods before
 .control
-save v(vout) v(vin) i(vin) @n.xdut.xcore.xs7.nsg13_hv_pmos[ids]
+save v(vout) v(vin) i(vin) i(vclk_pin) @n.xdut.xcore.xs7.nsg13_hv_pmos[ids]
 let period = 80n
-let periods = 64
-let window = 8
+let window = 4
 let first_edge = 20.5n
 let window_to = first_edge + periods*period
 let stop = window_to + 1n
@@ -26,7 +25,7 @@ else
   let slope_mv_per_us = drift/(window*period)*1e-3
   echo "vout_window_start_v = $&vout_start"
   echo "vout_slope_mv_per_us = $&slope_mv_per_us"
-  if abs(drift) lt 1m
+  if abs(drift) lt 0.5m
     let settled = 1
   else
     echo "window not settled, period mean moved $&drift V"

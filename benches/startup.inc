@@ -1,24 +1,23 @@
-* start-up from zero, then a restart after 1 us parked
+* start-up, then a restart after 1 us parked
 .option method=gear reltol=1e-3
 
 vin vin 0 pwl(0 0 100n {vdd})
 vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 39n 80n)
 rclk clk_source clk 1k
-ven en_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 12.5u {vdd} 12.501u 0 13.5u 0 13.501u {vdd})
+ven en_source 0 pwl(0 0 {en_from} 0 {en_from+en_edge} {vdd} 9.5u {vdd} 9.501u 0 10.5u 0 10.501u {vdd})
 ren en_source en 1k
 
 * wiring and input load of the chip at clk and en, seen through the 1 kohm sources
 cclk_wire clk 0 50f
 cen_wire en 0 50f
-xdut vin vout 0 clk en ready fib3x
-xready ready_load ready vin 0 sg13g2_inv_1
+xdut vin vout 0 clk en fib3x
 
 .control
-save v(vout) v(vin) v(en) v(ready) v(xdut.pclk) v(xdut.gclk) v(xdut.run) v(xdut.bypass) v(clk)
+save v(vout) v(vin) v(en) v(xdut.xcore.g7)
 let period = 80n
 let window = 8
-let burst_end = 12.5u
-let stop = 25.5u
+let burst_end = 9.5u
+let stop = 12u
 tran 0.2n $&stop uic
 
 * a run that stopped early, on an error or an interruption, ends short of stop
@@ -30,9 +29,14 @@ let vin_level = 1e3
 meas tran vin_level find v(vin) at=$&last
 let floor = floor_ratio*vin_level
 let half = vin_level/2
+let vin_up = 0.9*vin_level
+let t_vin = 1
+meas tran t_vin when v(vin)=vin_up rise=1
 
-* each burst must settle above the floor and cross 90% of its own final value before its end;
-* it counts only when every check has passed, so a check that cannot be evaluated is a miss
+* each burst counts from the later of its en edge and vin reaching 90 %. it must settle above
+* the floor with the pump still cycling, and cross 90 % of its own final value before its end
+* (or start above it); it counts only when every check has passed, so a check that cannot be
+* evaluated is a miss
 let worst = 0
 let good = 0
 let burst = 1
@@ -41,9 +45,14 @@ while burst le 2
   let final = 0
   let previous = 1e3
   let t_target = 1
+  let t_beat = 1
+  let v_enable = 0
   if burst = 1
     let end = burst_end
     meas tran t_enable when v(en)=half rise=1
+    if t_vin gt t_enable
+      let t_enable = t_vin
+    end
   else
     let end = stop
     meas tran t_enable when v(en)=half rise=2
@@ -54,15 +63,26 @@ while burst le 2
   meas tran previous avg v(vout) from=$&before to=$&from
   let drift = final - previous
   let target = 0.9*final
-  meas tran t_target when v(vout)=target rise=1 td=$&t_enable
+  let half_final = final/2
+  meas tran v_enable find v(vout) at=$&t_enable
+  if v_enable ge target
+    let t_target = t_enable
+  else
+    meas tran t_target when v(vout)=target rise=1 td=$&t_enable
+  end
+  meas tran t_beat when v(xdut.xcore.g7)=half_final fall=$&window td=$&from
   let t90 = 1e6*(t_target - t_enable)
   echo "burst $&burst final $&final V drift $&drift V t90 $&t90 us"
   if t_target le end
     if abs(drift) le 2m
       if final ge floor
-        let good = good + 1
-        if t90 gt worst
-          let worst = t90
+        if t_beat le end
+          let good = good + 1
+          if t90 gt worst
+            let worst = t90
+          end
+        else
+          echo "burst $&burst: the s7 gate fell fewer than $&window times in the last $&window periods"
         end
       end
     end
@@ -77,6 +97,6 @@ end
 if good = 2
   echo "t90_us = $&worst"
 else
-  echo "start-up failed: a burst ended unsettled, below its floor or without crossing 90%, or the run stopped early"
+  echo "start-up failed: a burst ended unsettled, below its floor, without the pump cycling or without crossing 90%, or the run stopped early"
 end
 .endc

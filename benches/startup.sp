@@ -1,8 +1,11 @@
-fib3x start-up from zero and restart after a burst
+fib3x start-up on enable with vin up, unloaded, and a restart after a park
 .include spice/fib3x.spice
 
 * every burst must settle above 2.75 VIN
 .param floor_ratio=2.75
 .csparam floor_ratio={floor_ratio}
+
+* en rises 0.3 us after vin starts, once vout stands at vin through the bypass
+.param en_from=0.3u en_edge=1n
 .include benches/startup.inc
 .end

@@ -1,9 +1,12 @@
-fib3x start-up into 50 uA from zero and restart after a burst
+fib3x power-up into 50 uA with en already high, and a restart after a park
 .include spice/fib3x.spice
 
 * the loaded output must settle above 2.5 VIN
 .param floor_ratio=2.5
 .csparam floor_ratio={floor_ratio}
+
+* en rises with vin
+.param en_from=0 en_edge=100n
 iload vout 0 50u
 .include benches/startup.inc
 .end

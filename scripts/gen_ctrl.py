@@ -22,13 +22,12 @@ WORK = Path("build") / "ctrl"
 INCLUDE = ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # fib3x is placed as xdut in the top-level benches and holds the logic as xctrl,
-# and its own ports (clk, en, ready) keep their names there
+# and its own ports (clk, en) keep their names there
 PARENT = "xdut"
 INSTANCE = "xctrl"
-PORT_NODES = {"clk": "clk", "en": "en", "ready": "ready", "pclk": "xdut.pclk", "gclk": "xdut.gclk",
-              "run": "xdut.run", "bypass": "xdut.bypass"}
+PORT_NODES = {"clk": "clk", "en": "en", "rail": "xdut.rail", "run": "xdut.run"}
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
-MAX_FLOPS = 10
+MAX_FLOPS = 4
 
 # each flop is traced from d through its master and slave latches to q, where an
 # inverter stage flips the stored value and a transmission gate passes it
@@ -44,17 +43,13 @@ FLOP_PATH = [
 FLOP_STORAGE = ["net6", "net4", "net5", "net2"]
 FLOP_CELLS = {"sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2"}
 
-# bypass drives the power stage and ready leaves the block, so neither may glitch
-# while the count moves by one bit
-DECODES = ["bypass", "ready"]
-
 # the running benches start with uic, where a node left out starts at 0 V, so
-# every node of the logic that holds one level whatever clk and pclk do is set
-CLOCK_LEVELS = [(False, False), (True, False), (False, True), (True, True)]
+# every node of the logic that holds one level whatever clk does is set
+CLOCK_LEVELS = [False, True]
 
 # bounds of the zero-delay logic run
 SETTLE_PASSES = 64
-RUN_CYCLES = 400
+RUN_CYCLES = 4
 HOLD_CYCLES = 8
 
 
@@ -260,54 +255,6 @@ def check_flop(cell_type, cell):
     return {node: polarity[node] for node in FLOP_STORAGE}
 
 
-def hazardous_inputs(expression):
-    inputs = sorted(set(re.findall(r"[A-Za-z_]\w*", expression)))
-    function = compile_function(expression)
-    risky = []
-    for pin in inputs:
-        others = [name for name in inputs if name != pin]
-        rises = falls = holds = False
-        for code in range(2 ** len(others)):
-            values = {name: bool(code >> index & 1) for index, name in enumerate(others)}
-            low, high = function({**values, pin: False}), function({**values, pin: True})
-            rises |= high > low
-            falls |= high < low
-            holds |= high == low
-        if rises and falls and holds:
-            risky.append(pin)
-    return risky
-
-
-def check_decodes(module, names, library):
-    # a cone that reads every flop once, through cells that cannot glitch on a
-    # single input, changes at most once when one flop moves
-    drivers = {}
-    for cell in module["cells"].values():
-        if library[cell["type"]]["ff"] is None:
-            for pin, bits in cell["connections"].items():
-                if cell["port_directions"][pin] == "output":
-                    drivers[names[bits[0]]] = cell
-    for output in DECODES:
-        reads = {}
-        pending = [output]
-        while pending:
-            net = pending.pop()
-            cell = drivers.get(net)
-            if cell is None:
-                reads[net] = reads.get(net, 0) + 1
-                continue
-            functions = library[cell["type"]]["functions"]
-            risky = {pin for text in functions.values() for pin in hazardous_inputs(text)}
-            for pin, bits in cell["connections"].items():
-                if cell["port_directions"][pin] == "input":
-                    if pin in risky:
-                        fail(f"{output} passes through input {pin} of a {cell['type']}, which can glitch")
-                    pending.append(names[bits[0]])
-        repeated = sorted(net for net, count in reads.items() if count > 1)
-        if repeated:
-            fail(f"{output} reads {', '.join(repeated)} more than once, so it can glitch")
-
-
 def solve_cell(cell, inputs, seeds):
     # switch-level view of one instance, with nodes joined through conducting
     # channels and driven from the rails or an input pin
@@ -402,9 +349,7 @@ def simulate(module, names, library):
 
     def cycle():
         drive("clk", True)
-        drive("pclk", True)
         drive("clk", False)
-        drive("pclk", False)
 
     def check(phase, expected):
         wrong = [f"{net}={int(values[net])}" for net, value in expected.items() if values[net] != value]
@@ -412,22 +357,22 @@ def simulate(module, names, library):
             fail(f"{phase} state is wrong: {', '.join(wrong)}")
 
     settle()
+    drive("rail", True)
     for _ in range(2):
         cycle()
-    check("reset", {"run": False, "bypass": True, "ready": False, "gclk": False})
+    check("reset", {"run": False})
 
     drive("en", True)
+    cycle()
+    check("first edge after enable", {"run": False})
     for _ in range(RUN_CYCLES):
         cycle()
-    check("running", {"run": True, "bypass": False, "ready": True, "gclk": False})
+    check("running", {"run": True})
     running = dict(state)
     for _ in range(HOLD_CYCLES):
         cycle()
         if state != running:
             fail("running state is not held over further cycles")
-    drive("clk", True)
-    check("running, clk high", {"gclk": True})
-    drive("clk", False)
 
     stored = {}
     for cell in flops:
@@ -440,14 +385,12 @@ def simulate(module, names, library):
 
     # net levels for either level of each clock, which the captured state must survive
     levels = []
-    for clk, pclk in CLOCK_LEVELS:
+    for clk in CLOCK_LEVELS:
         drive("clk", clk)
-        drive("pclk", pclk)
         if state != running:
-            fail(f"running state is lost with clk={int(clk)} pclk={int(pclk)}")
+            fail(f"running state is lost with clk={int(clk)}")
         levels.append(dict(values))
     drive("clk", False)
-    drive("pclk", False)
     return stored, levels
 
 
@@ -456,7 +399,7 @@ def main():
     module = design["modules"].get(TOP)
     if module is None:
         fail(f"no module {TOP} in the synthesised netlist")
-    expected_ports = ["clk", "en", "pclk", "gclk", "run", "bypass", "ready"]
+    expected_ports = ["clk", "en", "rail", "run"]
     port_directions = {name: port["direction"] for name, port in module["ports"].items()}
     if port_directions != dict.fromkeys(expected_ports[:3], "input") | dict.fromkeys(expected_ports[3:], "output"):
         fail(f"ports are {port_directions}, not {expected_ports}")
@@ -477,7 +420,6 @@ def main():
     storage = {name: check_flop(name, spice[name]) for name in flop_types}
 
     names = name_nets(module)
-    check_decodes(module, names, library)
     instances = []
     for cell in module["cells"].values():
         directions = design["modules"][cell["type"]]["ports"]
@@ -522,7 +464,7 @@ def main():
     ports = [f"v({PORT_NODES[net]})={level(levels[0][net])}" for net in held if net in PORT_NODES]
     inner = [f"v({PARENT}.{INSTANCE}.{net})={level(levels[0][net])}" for net in held if net not in PORT_NODES]
     ic = [generated,
-          "* running state past the bypass release: en synchronised, gate open, count saturated at 127",
+          "* running state: en synchronised and the rail present",
           ".ic " + " ".join(ports), ".ic " + " ".join(inner)]
     for combinational, _, instance, _, cell_type, inputs, outputs in instances:
         cell = spice[cell_type]

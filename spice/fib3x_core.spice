@@ -1,100 +1,94 @@
 .include fib3x_ls.spice
 
-.subckt fib3x_core vin vout vss t1 b1 t2 b2 s1_on s3_on s5_on s6_on ta tb bypass
-+ rb_s2n rb_s2p rb_s7 rb_s4 fb1 fb3 fb5 fb6
+.subckt fib3x_core vin vout vss t1 b1 t2 b2 d1 d3 d5 d6 ta tan tb tbn
++ za zan zb zbn ona onb g1 g3 g5 g6 rail
 
-* bottom-plate switches, lv, 60 ohm at tt 1.0 V
-xs1 b1 g1 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.13p ad=1.82p ps=21.9u pd=19.0u   $ 0.84 kohm um / 60 ohm
-xs3 b1 g3 vin vin sg13_lv_pmos w=48u l=0.13u ng=16 as=6.24p ad=5.76p ps=61.0u pd=57.8u  $ 2.7 kohm um / 60 ohm
-xs5 b2 g5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.13p ad=1.82p ps=21.9u pd=19.0u
-xs6 b2 g6 vin vin sg13_lv_pmos w=48u l=0.13u ng=16 as=6.24p ad=5.76p ps=61.0u pd=57.8u
+* bottom-plate switches, lv, driven from vin
+xs1 b1 g1 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.80p ps=28.6u pd=23.0u    $ 47 ohm, at the loss minimum for 60 uA
+xs3 b1 g3 vin vin sg13_lv_pmos w=40u l=0.13u ng=16 as=8.35p ad=7.60p ps=51.7u pd=46.1u  $ 67 ohm, at the loss minimum
+xs5 b2 g5 vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.80p ps=28.6u pd=23.0u
+xs6 b2 g6 vin vin sg13_lv_pmos w=40u l=0.13u ng=16 as=8.35p ad=7.60p ps=51.7u pd=46.1u
 
-* top-plate switches, hv, 180 ohm at tt 1.0 V
-xs2n t1 g2n vin vss sg13_hv_nmos w=24u l=0.6u ng=8 as=3.19p ad=2.74p ps=31.6u pd=28.6u  $ vgs 1.7 V, 4.2 kohm um
-xs2p vin g2p t1 t1 sg13_hv_pmos w=5u l=0.5u ng=2 as=1.70p ad=0.95p ps=11.4u pd=5.8u     $ start-up path, a fifth of s2n
-xs4 t2 g4 t1 t2 sg13_hv_pmos w=56u l=0.5u ng=14 as=7.43p ad=6.65p ps=76.0u pd=71.3u    $ vgs 2 VIN, 9.2 kohm um
-xs7 t2 g7 vout vout sg13_hv_pmos w=40u l=0.5u ng=10 as=5.44p ad=4.56p ps=55.0u pd=50.7u $ vgs 3 VIN, 6.4 kohm um
-xsb vin gb vout vout sg13_hv_pmos w=40u l=0.5u ng=10 as=5.44p ad=4.56p ps=55.0u pd=50.7u $ 32 kohm um at 1 V gate drive
+* top-plate switches, hv, driven from vout
+* each is sized where its conduction loss meets the loss of swinging its gate from vout
+xs2 t1 g2 vin vss sg13_hv_nmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u     $ vgs 2 VIN, 280 ohm
+xs4 t2 g4 t1 t2 sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u      $ vsg 2 VIN, 370 ohm
+xs7 t2 g7 vout vout sg13_hv_pmos w=20u l=0.5u ng=4 as=5.30p ad=3.80p ps=32.1u pd=21.5u  $ vsg 3 VIN, 330 ohm
+xsb vin gb vout vout sg13_hv_pmos w=100u l=0.5u ng=20 as=20.50p ad=19.00p ps=118.2u pd=107.6u $ 30 mV at 50 uA, ss cold, 0.9 V
 
 * bottom-plate drivers on vin
-xd1a s1_on n1 vin vss fib3x_invlv wn=0.5u wp=1u
-xd1b n1 g1 vin vss fib3x_invlv wn=2u wp=4u
-xd3a s3_on n3a vin vss fib3x_invlv wn=0.5u wp=1u
-xd3b n3a n3b vin vss fib3x_invlv wn=1u wp=2u
-xd3c n3b g3 vin vss fib3x_invlv wn=4u wp=8u
-xd5a s5_on n5 vin vss fib3x_invlv wn=0.5u wp=1u
-xd5b n5 g5 vin vss fib3x_invlv wn=2u wp=4u
-xd6a s6_on n6a vin vss fib3x_invlv wn=0.5u wp=1u
-xd6b n6a n6b vin vss fib3x_invlv wn=1u wp=2u
-xd6c n6b g6 vin vss fib3x_invlv wn=4u wp=8u
+xd1a d1 n1 vin vss fib3x_invlv wn=0.5u wp=1u
+xd1b n1 g1 vin vss fib3x_invlv wn=1.5u wp=3u
+xd3a d3 n3 vin vss fib3x_invlv wn=0.75u wp=1.5u
+xd3b n3 g3 vin vss fib3x_invlv wn=3u wp=6u
+xd5a d5 n5 vin vss fib3x_invlv wn=0.5u wp=1u
+xd5b n5 g5 vin vss fib3x_invlv wn=1.5u wp=3u
+xd6a d6 n6 vin vss fib3x_invlv wn=0.75u wp=1.5u
+xd6b n6 g6 vin vss fib3x_invlv wn=3u wp=6u
 
-* gate sense for break-before-make
-xf1a g1 f1 vin vss fib3x_invlv wn=0.3u wp=0.6u
-xf1b f1 fb1 vin vss fib3x_invlv wn=0.3u wp=0.6u
-xf3 g3 fb3 vin vss fib3x_invlv wn=0.3u wp=0.6u
-xf5a g5 f5 vin vss fib3x_invlv wn=0.3u wp=0.6u
-xf5b f5 fb5 vin vss fib3x_invlv wn=0.3u wp=0.6u
-xf6 g6 fb6 vin vss fib3x_invlv wn=0.3u wp=0.6u
-
-* level-shifter inputs
-xia ta tan vin vss fib3x_invlv wn=0.5u wp=1u
-xib tb tbn vin vss fib3x_invlv wn=0.5u wp=1u
-xir bypass run_hv vin vss fib3x_invlv wn=0.5u wp=1u
-
-* level shifters
-xlsa ta tan qa qan vout vss fib3x_ls
-xlsb tb tbn qb qbn vout vss fib3x_ls
-xlsr run_hv bypass qr qrn vout vss fib3x_ls
+* level shifters, phase a (s2, s7) and phase b (s4)
+xlsa ta tan qa qan vout vss rst fib3x_ls
+xlsb tb tbn qb qbn vout vss rst fib3x_ls
 
 * hv buffers on vout
 xb7a qa h7a vout vss fib3x_invhv wn=0.5u wp=1u
-xb7b h7a h7b vout vss fib3x_invhv wn=1.5u wp=3u
-xb7c h7b g7 vout vss fib3x_invhv wn=4u wp=8u
-xb2a qa h2a vout vss fib3x_invhv wn=0.5u wp=1u
-xb2b h2a g2n vout vss fib3x_invhv wn=2u wp=4u
-xb2c qan h2c vout vss fib3x_invhv wn=0.5u wp=1u
-xb2d h2c g2p vout vss fib3x_invhv wn=0.5u wp=1u
+xb7b h7a h7b vout vss fib3x_invhv wn=1u wp=2u
+xb7c h7b g7 vout vss fib3x_invhv wn=2.5u wp=5u
 xb4a qb h4a vout vss fib3x_invhv wn=0.5u wp=1u
-xb4b h4a h4b vout vss fib3x_invhv wn=1.5u wp=3u
-xb4c h4b g4 vout vss fib3x_invhv wn=4u wp=8u
-xbra qr hra vout vss fib3x_invhv wn=0.5u wp=1u
-xbrb hra gb vout vss fib3x_invhv wn=1u wp=2u
+xb4b h4a h4b vout vss fib3x_invhv wn=1u wp=2u
 
-* bypass gate held low from vin while parked, because vout has no rail at power-up
-xbh gb bypass vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* s2 and s4 are driven from t2, which stands at or above vout whenever s2 is on or s4 off.
+* s2 then has 2 VIN of gate drive from the first cycles, where vout is still near vin and
+* a gate at vout would leave c1 short of charge, and s4 stays off in phase a while t2 is
+* above vout early in a start-up.
+xb2a qa h2a t2 vss fib3x_invhv wn=0.5u wp=1u
+xb2b h2a g2 t2 vss fib3x_invhv wn=2u wp=4u
+xb4c h4b g4 t2 vss fib3x_invhv wn=3u wp=6u
 
-* read-back of the pmos switches
-* each replica shares its switch's source and gate; its current beats a 1 uA sink only while the switch conducts
-xr7 y7 g7 vout vout sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk7 y7 vin vss vss sg13_hv_nmos w=0.3u l=4u as=0.10p ad=0.10p ps=1.28u pd=1.28u      $ sink, about 1 uA
-xe7 z7 y7 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu7 z7 vss vin vin sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u      $ weak pull-up
-xo7 z7 rb_s7 vin vss fib3x_invlv wn=0.3u wp=0.6u
+* off reports
+* each pmos replica shares its switch's source and gate and is read against a sink that the
+* off request turns on, so its drain falls only once the switch no longer conducts
+xr7 y7 g7 vout vout sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xk7 y7 tan vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xe7 za y7 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xe2 za g2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ s2 off once its gate is below an hv threshold
+xua za ta vin vin sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u       $ must lose to xe7 with vout at vin
+xia za zan vin vss fib3x_invlv wn=0.3u wp=0.6u
 
-xr4 y4 g4 t1 t2 sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk4 y4 vin vss vss sg13_hv_nmos w=0.3u l=4u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xe4 z4 y4 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu4 z4 vss vin vin sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xo4 z4 rb_s4 vin vss fib3x_invlv wn=0.3u wp=0.6u
+xr4 y4 g4 t1 t2 sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xk4 y4 tbn vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xe4 zb y4 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xub zb tb vin vin sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xib zb zbn vin vss fib3x_invlv wn=0.3u wp=0.6u
 
-xr2 y2 g2p vin t1 sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk2 y2 vin vss vss sg13_hv_nmos w=0.3u l=4u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xe2 z2 y2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu2 z2 vss vin vin sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xo2 z2 rb_s2p vin vss fib3x_invlv wn=0.3u wp=0.6u
+* on reports, from the gate reaching its on level
+xoa g7 ona vin vss fib3x_invhv wn=0.5u wp=0.5u
+xob g4 onb vin vss fib3x_invhv wn=0.5u wp=0.5u
 
-* read-back of the s2 nmos, an hv inverter on vin
-xn2p z2n g2n vin vin sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xn2n z2n g2n vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xo2n z2n rb_s2n vin vss fib3x_invlv wn=0.3u wp=0.6u
+* bypass, on only while vout is below vin
+* a common-gate comparator: m2 beats its sink once vout passes vin
+xm1 n1c n1c vin vin sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm2 n2c n1c vout vout sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk1 n1c vin vss vss sg13_hv_nmos w=0.3u l=10u as=0.10p ad=0.10p ps=1.28u pd=1.28u     $ 70 to 440 nA
+xk2 n2c vin vss vss sg13_hv_nmos w=0.3u l=10u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xc1 n2c c1 vout vss fib3x_invhv wn=0.5u wp=1u
+xc2 c1 gb vout vss fib3x_invhv wn=1u wp=2u
+xbh gb rst vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* rail detector
+* holds sb on and resets the logic and the latches until vout can run the hv side
+xrd r vout vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xru r vss vin vin sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u      $ 220 to 470 nA
+xri r rail vin vss fib3x_invlv wn=0.3u wp=0.6u
+xrr rail rst vin vss fib3x_invlv wn=0.5u wp=1u
 
 * estimated wire loads
-xwt1 t1 vss cparasitic c=100f
-xwt2 t2 vss cparasitic c=100f
+xwt1 t1 vss cparasitic c=300f
+xwt2 t2 vss cparasitic c=300f
 xwvo vout vss cparasitic c=200f
 xwg7 g7 vss cparasitic c=10f
 xwg4 g4 vss cparasitic c=10f
-xwg2 g2n vss cparasitic c=10f
+xwg2 g2 vss cparasitic c=10f
 xwg1 g1 vss cparasitic c=10f
 xwg3 g3 vss cparasitic c=10f
 xwg5 g5 vss cparasitic c=10f

@@ -1,4 +1,4 @@
-.subckt fib3x_ls in inb q qb vdd vss
+.subckt fib3x_ls in inb q qb vdd vss rst
 
 * set and reset pull-downs
 * each is cut by the latch once its state is taken, so no load pmos is ever fought
@@ -25,9 +25,6 @@ xbp2 qb q vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbn1 qb rn mb vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbn2 mb q vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* power-up state
-* every device is off while vout ramps through its thresholds, so the latch nodes follow these
-* capacitors and start with q low instead of balanced, where neither input path would be enabled
-xcq q vss cap_cmim w=2.6u l=2.6u     $ 10 fF, about twice the node's own load
-xcqb vdd qb cap_cmim w=2.6u l=2.6u
+* power-up state, q low, held by the rail reset until vout can hold the latch itself
+xrq q rst vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends fib3x_ls
