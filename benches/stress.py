@@ -12,14 +12,14 @@ import stressmeasure as measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "fib3x.spice"
 TOP_CELL = "fib3x"
-TOP_NODES = ["vin", "vout", "0", "clk", "en", "ready"]
+TOP_NODES = ["vin", "vout", "0", "clk", "en"]
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
 CLOCK_PERIOD = 80e-9
 EDGE = 1e-9
 SUPPLY_EDGE = 10e-9
-EN_STEPS = [(0.2e-6, 1), (12e-6, 0), (13e-6, 1)]
-STOP = 20e-6
+EN_STEPS = [(0.2e-6, 1), (7e-6, 0), (8e-6, 1)]
+STOP = 10e-6
 STEP = 0.2e-9
 SAVE_PER_LINE = 8
 
@@ -75,7 +75,6 @@ def deck(header, netlist, top, nets, vdd, stop=STOP, steps=EN_STEPS, raw="stress
         "cclk_wire clk 0 50f",
         "cen_wire en 0 50f",
         f"xdut {' '.join(TOP_NODES)} {TOP_CELL}",
-        "xready_load ready_load ready vin 0 sg13g2_inv_1",
         "",
         ".option method=gear reltol=1e-3",
         *save_lines,
@@ -85,6 +84,7 @@ def deck(header, netlist, top, nets, vdd, stop=STOP, steps=EN_STEPS, raw="stress
         "set filetype=binary",
         "run",
         f"write {raw}",
+        "rusage traniter trantime accept rejected",
         ".endc",
         ".end",
         "",
@@ -161,8 +161,7 @@ def main(argv=None):
         print(f"stress: {len(devices)} devices on {len(measure.device_nets(devices))} nets", file=sys.stderr)
 
         raw = simulate(directory, deck(header, netlist_path, top, measure.device_nets(devices), vdd))
-        worst, forward = measure_run(raw, devices, STOP)
-        lines = measure.report(worst, forward)
+        lines = measure.report(*measure_run(raw, devices, STOP))
     except (measure.NetlistError, measure.RawError, BenchError, ValueError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

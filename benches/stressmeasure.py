@@ -13,6 +13,7 @@ KIT_MOS = {
 TERMINALS = ("d", "g", "s", "b")
 PAIRS = [(i, j) for i in range(4) for j in range(i + 1, 4)]
 KINDS = ("hv", "lv")
+WELLS = {"p": "n-well", "n": "p-well"}
 
 # kit subcircuits that hold no mos device, with their pin counts
 KIT_PRIMITIVES = {"cap_cmim": 2, "cparasitic": 2, "rsil": 3, "rppd": 3, "rhigh": 3}
@@ -420,6 +421,7 @@ def terminal_stress(devices, time, table):
 
     worst = {}
     forward = {}
+    wells = {}
     for device in devices:
         for i, j in PAIRS:
             a, b = device.nodes[i], device.nodes[j]
@@ -438,9 +440,11 @@ def terminal_stress(devices, time, table):
             else:
                 value, sample = rise(other, bulk)
                 label = f"{TERMINALS[k]}-b"
-            keep(forward, device.kind, Worst(float(value), device, label, float(time[sample])))
+            junction = Worst(float(value), device, label, float(time[sample]))
+            keep(forward, device.kind, junction)
+            keep(wells, (device.kind, device.polarity, bulk), junction)
 
-    return worst, forward
+    return worst, forward, wells
 
 
 def keep(best, kind, candidate):
@@ -448,7 +452,19 @@ def keep(best, kind, candidate):
         best[kind] = candidate
 
 
-def report(worst, forward):
+def well_kinds(wells):
+    kinds = {}
+    for (kind, polarity, _), junction in wells.items():
+        keep(kinds, (kind, polarity), junction)
+    return kinds
+
+
+def describe(best):
+    return (f"{best.device.path} ({best.device.model}) {best.terminals} "
+            f"{best.value:.4f} V at {best.time * 1e6:.4f} us")
+
+
+def report(worst, forward, wells):
     lines = []
     for kind in KINDS:
         if kind not in worst:
@@ -457,8 +473,17 @@ def report(worst, forward):
         lines.append(f"{kind}_max_v = {worst[kind].value:.4f}")
     for kind in KINDS:
         lines.append(f"{kind}_fwd_max_v = {forward[kind].value:.4f}")
+
     for kind in KINDS:
-        for title, best in (("largest terminal voltage", worst[kind]), ("largest forward bias", forward[kind])):
-            lines.append(f"{kind} {title}: {best.device.path} ({best.device.model}) {best.terminals} "
-                         f"{best.value:.4f} V at {best.time * 1e6:.4f} us")
+        lines.append(f"{kind} largest terminal voltage: {describe(worst[kind])}")
+        lines.append(f"{kind} largest forward bias: {describe(forward[kind])}")
+
+    kinds = well_kinds(wells)
+    for kind in KINDS:
+        for polarity in ("p", "n"):
+            if (kind, polarity) in kinds:
+                lines.append(f"{kind} {WELLS[polarity]} largest forward bias: {describe(kinds[(kind, polarity)])}")
+    for kind, polarity, bulk in sorted(wells, key=lambda well: (KINDS.index(well[0]), "pn".index(well[1]), well[2])):
+        lines.append(f"{kind} {WELLS[polarity]} on {bulk} largest forward bias: "
+                     f"{describe(wells[(kind, polarity, bulk)])}")
     return lines

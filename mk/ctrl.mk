@@ -17,4 +17,4 @@ ctrl-blocks: $(CTRL_GENERATED)
 	done; exit $$status
 
 ctrl-test:
-	python3 -m pytest -q tests/test_ctrl.py
+	python3 -m pytest -q -p no:cacheprovider tests/test_ctrl.py

@@ -15,91 +15,176 @@ BENCHES = {
     "startup": "benches/startup.sp",
     "startup_loaded": "benches/startup_loaded.sp",
 }
+DUT_PORTS = ["vin", "vout", "vss", "clk", "en"]
+
+# the cases run at tt, as tests/deckrun.py does
+CORNERS = tomllib.loads((ROOT / "signoff" / "fibtripler.limits.toml").read_text())["corner"]
+VDD = next(corner["vdd"] for corner in CORNERS if corner["name"] == "tt")
 UNSETTLED = re.compile(r"window not settled, period mean moved (\S+) V")
 BURST = re.compile(r"burst (\d+) final (\S+) V drift (\S+) V t90 (\S+) us")
 
-# generated waveforms run past the longest bench, 25.5 us
-UNTIL_NS = 26000.0
+SCALE = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?i)(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?![\w.])")
 
 
-def measurement(path, seen=None):
-    # keep the control code and parameters of the bench and its own include files, drop the circuit
+def bench_text(path, seen=None):
+    # the bench and its own include files, without the circuit and its running state
     seen = set() if seen is None else seen
-    text = (ROOT / path).read_text()
-    assert text.count(".control") == text.count(".endc"), f"unbalanced control block in {path}"
-    parts = []
-    inside = False
-    for line in text.splitlines(keepends=True):
-        include = re.match(r"(?i)^\s*\.include\s+(benches/\S+\.inc)\s*$", line)
-        if inside or line.startswith(".control"):
-            parts.append(line)
-            inside = not line.startswith(".endc")
-        elif include and include.group(1) not in seen:
-            seen.add(include.group(1))
-            parts.append(measurement(include.group(1), seen))
-        elif re.match(r"(?i)^\.(cs)?param\s", line):
-            parts.append(line)
-    return "".join(parts)
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        include = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
+        if include and re.fullmatch(r"benches/\S+\.inc", include.group(1)):
+            if include.group(1) not in seen:
+                seen.add(include.group(1))
+                lines += bench_text(include.group(1), seen)
+        elif include or re.match(r"(?i)^\s*\.ic\s", line):
+            continue
+        else:
+            lines.append(line)
+    return lines
 
 
-def waveform(signal, scale=1.0):
+def spice_value(text, names):
+    # a number with its SI suffix, or an expression of them and of known names
+    expression = NUMBER.sub(lambda match: repr(float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)),
+                            text.strip().strip("{}'"))
+    return float(eval(expression, {"__builtins__": {}, "max": max, "min": min}, names))
+
+
+def pwl_crossings(line, names, fraction):
+    # times at which a pwl source crosses the given fraction of its last level, rising and falling
+    values = [spice_value(item, names) for item in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    points = list(zip(values[0::2], values[1::2]))
+    level = fraction * points[-1][1]
+    rising, falling = [], []
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if (low - level) * (high - level) < 0 or (high == level and low != level):
+            time = start + (end - start) * (level - low) / (high - low)
+            (rising if high > low else falling).append(time)
+    return rising, falling
+
+
+def anchors(bench):
+    # times of the bench in ns, read from its own parameters, sources and control code
+    lines = bench_text(BENCHES[bench])
+    names = {"vdd": VDD}
+    for line in lines:
+        if re.match(r"(?i)^\.(cs)?param\s", line):
+            for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
+                try:
+                    names[name] = spice_value(value, names)
+                except (NameError, SyntaxError):
+                    pass
+    control = False
+    for line in lines:
+        control = control or line.startswith(".control")
+        if control and re.match(r"^\s*tran\s", line):
+            break
+        if control and (assignment := re.match(r"^\s*let\s+(\w+)\s*=\s*(.+)$", line)):
+            names[assignment.group(1)] = spice_value(assignment.group(2), names)
+    times = {"period": names["period"] * 1e9, "stop": names["stop"] * 1e9}
+    if bench.startswith("startup"):
+        sources = {line.split()[0]: line for line in lines if line.split() and line.split()[0] in ("vin", "ven")}
+        en_rising, en_falling = pwl_crossings(sources["ven"], names, 0.5)
+        vin_rising, _ = pwl_crossings(sources["vin"], names, 0.9)
+        times |= {"en1": en_rising[0] * 1e9, "park": en_falling[0] * 1e9, "en2": en_rising[1] * 1e9,
+                  "vin90": vin_rising[0] * 1e9, "end1": names["burst_end"] * 1e9}
+        times["start1"] = max(times["en1"], times["vin90"])
+        times["from1"] = times["end1"] - names["window"] * times["period"]
+        times["from2"] = times["stop"] - names["window"] * times["period"]
+    else:
+        times |= {"first_edge": names["first_edge"] * 1e9, "window_to": names["window_to"] * 1e9}
+        times["window_from"] = times["window_to"] - names["window"] * times["period"]
+        times["before_from"] = times["window_from"] - names["window"] * times["period"]
+    return times
+
+
+def at(value, times):
+    return spice_value(value, times) if isinstance(value, str) else float(value)
+
+
+def waveform(signal, times, scale=1.0):
     if not isinstance(signal, dict):
-        return f"{signal * scale:g}"
-    points = signal["points"]
+        return f"{at(signal, times) * scale:g}"
+    points = [(at(time, times), at(level, times)) for time, level in signal["points"]]
     if "period" in signal:
-        start = signal.get("start", 0.0)
+        start = at(signal.get("start", 0.0), times)
+        period = at(signal["period"], times)
         repeated = [(0.0, points[0][1])] if start > 0 else []
         offset = start
-        while offset < UNTIL_NS:
+        while offset < times["stop"] + period:
             repeated += [(offset + time, level) for time, level in points]
-            offset += signal["period"]
+            offset += period
         points = repeated
-    return "pwl(" + " ".join(f"{time:g}n {level * scale:g}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.10g}n {level * scale:.10g}" for time, level in points) + ")"
 
 
-def final_level(signal):
-    return signal["points"][-1][1] if isinstance(signal, dict) else signal
+def stepped(name, node, signals, times):
+    # a source, with one-off bumps in series where the case has them
+    if f"{node}_bumps" not in signals:
+        return [f"{name} {node} vss {waveform(signals[node], times)}"]
+    return [f"{name} {node} {node}_bumps {waveform(signals[node], times)}",
+            f"{name}_bumps {node}_bumps vss {waveform({'points': signals[node + '_bumps']}, times)}"]
 
 
-def case_deck(case):
-    defaults = MEASURE["startup_signals"] if case["bench"].startswith("startup") else {}
-    signals = {name: signal for name, signal in (defaults | case["signals"]).items() if name not in case.get("drop", [])}
-    lines = [f"{case['bench']} measurement case {case['name']}"]
-
-    # dut hierarchy down to s7, held on and fed a known current
+def fake_dut(case, signals, times):
+    # S7 held on and fed a known current, and its gate, in place of the core
     s7 = []
     if "is7_ua" in signals:
         s7 = ["xs7 t2 g7 vout vout sg13_hv_pmos w=40u l=0.5u ng=10 as=5.44p ad=4.56p ps=55.0u pd=50.7u",
-              "vg7 g7 vss 0", f"is7 vss t2 {waveform(signals['is7_ua'], 1e-6)}"]
+              f"is7 vss t2 {waveform(signals['is7_ua'], times, 1e-6)}"]
     inside_core = case.get("s7", "core") == "core"
-    lines += [".subckt fakecore vout vss"] + (s7 if inside_core else []) + [".ends fakecore"]
-    lines += [".subckt fakedut vin vout vss clk en ready", "xcore vout vss fakecore"] + ([] if inside_core else s7)
-    lines += [".ends fakedut", "xdut vin vout 0 clk en ready fakedut"]
+    gate = stepped("vg7", "g7", signals, times) if "g7" in signals else []
+    lines = [".subckt fakecore vout vss"] + gate + (s7 if inside_core else []) + [".ends fakecore"]
+    lines += [f".subckt fakedut {' '.join(DUT_PORTS)}", "xcore vout vss fakecore"] + ([] if inside_core else s7)
+    if "iin_ua" in signals:
+        lines.append(f"iin vin vss {waveform(signals['iin_ua'], times, 1e-6)}")
+    if "iclk_ua" in signals:
+        lines.append(f"iclk clk vss {waveform(signals['iclk_ua'], times, 1e-6)}")
+    if "vout" in signals:
+        lines += stepped("vvout", "vout", signals, times)
+    return lines + [".ends fakedut"]
 
-    # supply and its current
+
+def case_deck(case):
+    startup = case["bench"].startswith("startup")
+    defaults = MEASURE["startup_signals"] if startup else MEASURE["running_signals"]
+    signals = {name: signal for name, signal in (defaults | case["signals"]).items() if name not in case.get("drop", [])}
+
+    times = anchors(case["bench"])
+
+    # bench sources that the case replaces, or removes with an empty line
+    elements = dict(case.get("elements", {}))
     if "vin" in signals:
-        lines.append(f"vin vin 0 {waveform(signals['vin'])}")
-        lines.append(f"iin vin 0 {waveform(signals.get('iin_ua', 0.0), 1e-6)}")
-    level = final_level(signals.get("vin", 1.0))
+        elements["vin"] = f"vin vin 0 {waveform(signals['vin'], times)}"
+    if "en" in signals:
+        elements["ven"] = f"ven en_source 0 {waveform(signals['en'], times)}"
 
-    # output, with one-off bumps in series
-    if "vout" in signals and "vout_bumps" in signals:
-        lines.append(f"vvout vout vout_bumps {waveform(signals['vout'])}")
-        lines.append(f"vvout_bumps vout_bumps 0 {waveform({'points': signals['vout_bumps']})}")
-    elif "vout" in signals:
-        lines.append(f"vvout vout 0 {waveform(signals['vout'])}")
-
-    # clock and enable through the bench source impedance
-    lines.append(f"vclk clk_source 0 pulse(0 {level:g} 20n 1n 1n 39n 80n)")
-    lines.append("rclk clk_source clk 1k")
-    if "en" in signals or not case["bench"].startswith("startup"):
-        lines.append(f"ven en_source 0 {waveform(signals.get('en', level))}")
-        lines.append("ren en_source en 1k")
+    body = bench_text(BENCHES[case["bench"]])[1:]
+    lines = [f"{case['bench']} measurement case {case['name']}"]
 
     # a run cut short, as one that ends on "timestep too small" is
     if "stop_ns" in case:
-        lines += [".control", f"stop when time > {case['stop_ns']}n", ".endc"]
-    return "\n".join(lines) + "\n" + measurement(BENCHES[case["bench"]]) + ".end\n"
+        lines += [".control", f"stop when time > {at(case['stop_ns'], times):.10g}n", ".endc"]
+
+    lines += fake_dut(case, signals, times)
+    duts = 0
+    for line in body:
+        fields = line.split()
+        name = fields[0].lower() if fields else ""
+        if name == "xdut":
+            assert fields[-1] == "fib3x" and len(fields) == len(DUT_PORTS) + 2, f"unexpected dut line {line}"
+            lines.append(" ".join(fields[:-1] + ["fakedut"]))
+            duts += 1
+        elif name in elements:
+            if elements[name]:
+                lines.append(elements[name])
+            del elements[name]
+        else:
+            lines.append(line)
+    assert duts == 1, f"{case['bench']} places fib3x {duts} times"
+    assert not elements, f"{case['bench']} has no {sorted(elements)}"
+    return "\n".join(lines) + "\n"
 
 
 def run_case(case, folder):
@@ -129,6 +214,11 @@ def marks(case):
     if "miss" in case:
         return [pytest.mark.xfail(strict=True, reason=case["miss"])]
     return []
+
+
+def test_dut_ports():
+    subckt = re.search(r"(?im)^\.subckt\s+fib3x\s+(.*)$", (ROOT / "spice" / "fib3x.spice").read_text())
+    assert subckt and subckt.group(1).split() == DUT_PORTS
 
 
 @pytest.mark.parametrize("case", [pytest.param(resolved(case), id=name, marks=marks(case)) for name, case in CASES.items()])

@@ -8,11 +8,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = tomllib.loads((ROOT / "tests" / "cases" / "ctrl" / "measure.toml").read_text())["case"]
-WRAPPED = ["gclk", "run", "bypass", "ready"]
+MEASURE = tomllib.loads((ROOT / "tests" / "cases" / "ctrl" / "measure.toml").read_text())
+CASES = MEASURE["case"]
+TOP_NODES = ["vin", "clk", "en", "rail"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# edge time of the test signals, as on the benches
+# edge time of stepped test signals, as on the benches
 EDGE_NS = 1.0
 
 
@@ -23,21 +24,50 @@ def control_block(deck):
     return match.group(0)
 
 
-def source(name, node, levels):
-    points = [(0.0, float(levels[0]))]
-    for time_ns, level in levels[1:]:
-        points.append((time_ns - EDGE_NS / 2, points[-1][1]))
-        points.append((time_ns + EDGE_NS / 2, float(level)))
-    return f"v{name} {node} vss pwl(" + " ".join(f"{time}n {level}" for time, level in points) + ")"
+def waveform(signal):
+    if isinstance(signal, (int, float)):
+        return f"{signal:g}"
+    if isinstance(signal, dict) and "period" in signal:
+        # a clock of the given rising and falling crossings, with 1 ns edges
+        rise, fall, period = signal["rise"], signal["fall"], signal["period"]
+        return (f"pulse(0 {signal.get('level', 1.0):g} {rise - EDGE_NS / 2:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+                f"{fall - rise - EDGE_NS:g}n {period:g}n)")
+    if isinstance(signal, dict):
+        points = [(float(time), float(level)) for time, level in signal["points"]]
+    else:
+        points = [(0.0, float(signal[0]))]
+        for time_ns, level in signal[1:]:
+            points.append((time_ns - EDGE_NS / 2, points[-1][1]))
+            points.append((time_ns + EDGE_NS / 2, float(level)))
+    return "pwl(" + " ".join(f"{time:g}n {level:g}" for time, level in points) + ")"
+
+
+def hierarchy(path, signals):
+    # a subcircuit for each instance below xdut, holding the sources of its own nodes
+    nodes = [name for name in signals if "." not in name]
+    children = sorted({name.split(".", 1)[0] for name in signals if "." in name})
+    name = "fake_" + "_".join(path)
+    lines = []
+    for child in children:
+        inner = {key.split(".", 1)[1]: value for key, value in signals.items() if key.startswith(child + ".")}
+        lines += hierarchy(path + [child], inner)
+    lines.append(f".subckt {name} vss")
+    lines += [f"v{node} {node} vss {waveform(signals[node])}" for node in nodes]
+    lines += [f"{child} vss {'fake_' + '_'.join(path + [child])}" for child in children]
+    lines.append(f".ends {name}")
+    return lines
 
 
 def case_deck(case):
-    signals = case["signals"]
-    lines = [f"ctrl measurement case {case['name']}", ".subckt fib3x_wrap vin vss clk en ready"]
-    lines += [source(name, name, signals[name]) for name in WRAPPED if name in signals]
-    lines += [".ends fib3x_wrap", "vvss vss 0 0", "vin vin vss 1"]
-    lines += [source(name, name, signals.get(name, [0.0])) for name in ("en", "clk")]
-    lines += ["xdut vin vss clk en ready fib3x_wrap", f".tran 0.1n {case['stop_ns']}n"]
+    defaults = MEASURE["signals"][Path(case["deck"]).stem]
+    signals = {name: signal for name, signal in (defaults | case.get("signals", {})).items()
+               if name not in case.get("drop", [])}
+    inner = {name.split(".", 1)[1]: value for name, value in signals.items() if name.startswith("xdut.")}
+    lines = [f"ctrl measurement case {case['name']}"]
+    lines += hierarchy(["xdut"], inner)
+    lines += ["xdut 0 fake_xdut"]
+    lines += [f"v{node}_source {node} 0 {waveform(signals[node])}" for node in TOP_NODES if node in signals]
+    lines += [f".tran 0.1n {case['stop_ns']}n 0 0.5n"]
     return "\n".join(lines) + "\n" + control_block(case["deck"]) + ".end\n"
 
 
@@ -53,7 +83,13 @@ def run_case(case, folder):
     return result.returncode, figures, errors
 
 
-@pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
+def marks(case):
+    if "miss" in case:
+        return [pytest.mark.xfail(strict=True, reason=case["miss"])]
+    return []
+
+
+@pytest.mark.parametrize("case", [pytest.param(case, id=case["name"], marks=marks(case)) for case in CASES])
 def test_measurement(case, tmp_path):
     returncode, figures, errors = run_case(case, tmp_path)
     if case.get("fails"):
@@ -62,7 +98,6 @@ def test_measurement(case, tmp_path):
     assert returncode == 0 and not errors, errors
     assert set(figures) == set(case["expect"]), f"printed {sorted(figures)}"
     for name, (value, tolerance) in case["expect"].items():
-        assert name in figures, f"{name} not printed"
         assert abs(figures[name] - value) <= tolerance, f"{name} = {figures[name]}, expected {value}"
 
 
@@ -101,41 +136,6 @@ def test_flop_storage_polarity():
         "net6": False, "net4": True, "net5": True, "net2": False}
     with pytest.raises(SystemExit):
         gen_ctrl.check_flop("sg13g2_dlhq_1", cells["sg13g2_dlhq_1"])
-
-
-def decode_case(gates):
-    library = {"flop": {"functions": {}, "ff": {"clocked_on": "CLK"}}}
-    cells, names = {}, {}
-    for index, (function, pins) in enumerate(gates):
-        library[f"gate{index}"] = {"functions": {"Y": function}, "ff": None}
-        connections, directions = {}, {}
-        for pin, net in pins.items():
-            bit = names.setdefault(net, len(names) + 2)
-            connections[pin] = [bit]
-            directions[pin] = "output" if pin == "Y" else "input"
-        cells[f"cell{index}"] = {"type": f"gate{index}", "connections": connections, "port_directions": directions}
-    module = {"cells": cells}
-    return module, {bit: net for net, bit in names.items()}, library
-
-
-@pytest.mark.parametrize("gates, glitches", [
-    ([("!(A+B+C)", {"A": "g6", "B": "g5", "C": "n1", "Y": "bypass"}), ("(A+B)", {"A": "g4", "B": "g3", "Y": "n1"}),
-      ("(A*!B)", {"A": "g6", "B": "g5", "Y": "ready"})], False),
-    ([("!(A+B)", {"A": "g4", "B": "n1", "Y": "bypass"}), ("(A^B)", {"A": "g4", "B": "g3", "Y": "n1"}),
-      ("A", {"A": "g6", "Y": "ready"})], True),
-    ([("!(A+B)", {"A": "g4", "B": "n1", "Y": "bypass"}), ("(A^B)", {"A": "g5", "B": "g3", "Y": "n1"}),
-      ("A", {"A": "g6", "Y": "ready"})], False),
-    ([("(!S*A0)+(S*A1)", {"S": "g3", "A0": "g4", "A1": "g5", "Y": "bypass"}),
-      ("A", {"A": "g6", "Y": "ready"})], True),
-])
-def test_decode_glitch_check(gates, glitches):
-    gen_ctrl = generator()
-    module, names, library = decode_case(gates)
-    if glitches:
-        with pytest.raises(SystemExit):
-            gen_ctrl.check_decodes(module, names, library)
-    else:
-        gen_ctrl.check_decodes(module, names, library)
 
 
 def test_switch_level_cells():

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import stress  # noqa: E402
 import stressmeasure as measure  # noqa: E402
 
-TOP_NODES = ["vin", "vout", "0", "clk", "en", "ready"]
+TOP_NODES = ["vin", "vout", "0", "clk", "en"]
 
 
 def case_netlist(top="top.spice"):
@@ -62,11 +62,11 @@ def case_waveform():
         "vout": 2.0 * flat,
         "clk": 0.0 * flat,
         "en": 0.0 * flat,
-        "ready": 1.0 * flat,
+        "xdut.hold": 1.0 * flat,
         "xdut.xstage.mid": 1.0 * flat,
         "xdut.boost": 2.0 * flat,
     }
-    columns["ready"][3] = -0.3
+    columns["xdut.hold"][3] = -0.3
     columns["xdut.xstage.mid"][6] = 1.45
     columns["vout"][2] = 2.25
     columns["vout"][8] = 0.2
@@ -100,20 +100,20 @@ def test_flatten_gives_full_node_names():
         "xdut.xstage.xinv.xn": ("sg13_lv_nmos", ("xdut.xstage.mid", "clk", "0", "0")),
         "xdut.xstage.xinv.xp": ("sg13_lv_pmos", ("xdut.xstage.mid", "clk", "vin", "vin")),
         "xdut.xstage.xhv": ("sg13_hv_pmos", ("vout", "xdut.xstage.mid", "vin", "xdut.boost")),
-        "xdut.xkeep.xn": ("sg13_lv_nmos", ("ready", "en", "0", "0")),
-        "xdut.xkeep.xp": ("sg13_lv_pmos", ("ready", "en", "vin", "vin")),
+        "xdut.xkeep.xn": ("sg13_lv_nmos", ("xdut.hold", "en", "0", "0")),
+        "xdut.xkeep.xp": ("sg13_lv_pmos", ("xdut.hold", "en", "vin", "vin")),
     }
 
 
 def test_device_nets_are_unique_and_skip_ground():
     nets = measure.device_nets(case_devices())
-    assert sorted(nets) == sorted(["xdut.xstage.mid", "clk", "vin", "vout", "xdut.boost", "ready", "en"])
+    assert sorted(nets) == sorted(["xdut.xstage.mid", "clk", "vin", "vout", "xdut.boost", "xdut.hold", "en"])
 
 
 def test_global_node_keeps_its_name():
     netlist = measure.parse_netlist(
         ".global vpwr\n.subckt leaf a\nxn a a vpwr vpwr sg13_hv_nmos\n.ends\n"
-        ".subckt fib3x vin vout vss clk en ready\nxl vout leaf\n.ends\n", "global")
+        ".subckt fib3x vin vout vss clk en\nxl vout leaf\n.ends\n", "global")
     (only,) = measure.flatten(netlist, "fib3x", "xdut", TOP_NODES)
     assert only.nodes == ("vout", "vout", "vpwr", "vpwr")
 
@@ -128,7 +128,7 @@ def test_identical_repeated_definition_is_accepted():
 
 @pytest.mark.parametrize("binary", [True, False])
 def test_known_answer(tmp_path, binary):
-    worst, forward = measure_columns(case_devices(), case_waveform(), tmp_path, binary)
+    worst, forward, wells = measure_columns(case_devices(), case_waveform(), tmp_path, binary)
 
     assert worst["hv"].value == pytest.approx(2.6, abs=1e-9)
     assert (worst["hv"].device.path, worst["hv"].terminals) == ("xdut.xstage.xhv", "d-b")
@@ -144,15 +144,34 @@ def test_known_answer(tmp_path, binary):
     assert forward["lv"].value == pytest.approx(0.45, abs=1e-9)
     assert (forward["lv"].device.path, forward["lv"].terminals) == ("xdut.xstage.xinv.xp", "d-b")
 
-    lines = measure.report(worst, forward)
+    assert set(wells) == {("hv", "p", "xdut.boost"), ("lv", "p", "vin"), ("lv", "n", "0")}
+    assert wells[("lv", "n", "0")].value == pytest.approx(0.3, abs=1e-9)
+    assert (wells[("lv", "n", "0")].device.path, wells[("lv", "n", "0")].terminals) == ("xdut.xkeep.xn", "b-d")
+    assert wells[("lv", "n", "0")].time == pytest.approx(0.3e-6, abs=1e-15)
+    assert wells[("lv", "p", "vin")].value == pytest.approx(0.45, abs=1e-9)
+    assert wells[("hv", "p", "xdut.boost")].value == pytest.approx(0.25, abs=1e-9)
+
+    lines = measure.report(worst, forward, wells)
     assert lines[:4] == ["hv_max_v = 2.6000", "lv_max_v = 1.4500", "hv_fwd_max_v = 0.2500", "lv_fwd_max_v = 0.4500"]
     assert all(" = " not in line for line in lines[4:])
+    assert lines[4:] == [
+        "hv largest terminal voltage: xdut.xstage.xhv (sg13_hv_pmos) d-b 2.6000 V at 0.8000 us",
+        "hv largest forward bias: xdut.xstage.xhv (sg13_hv_pmos) d-b 0.2500 V at 0.2000 us",
+        "lv largest terminal voltage: xdut.xstage.xinv.xn (sg13_lv_nmos) d-g 1.4500 V at 0.6000 us",
+        "lv largest forward bias: xdut.xstage.xinv.xp (sg13_lv_pmos) d-b 0.4500 V at 0.6000 us",
+        "hv n-well largest forward bias: xdut.xstage.xhv (sg13_hv_pmos) d-b 0.2500 V at 0.2000 us",
+        "lv n-well largest forward bias: xdut.xstage.xinv.xp (sg13_lv_pmos) d-b 0.4500 V at 0.6000 us",
+        "lv p-well largest forward bias: xdut.xkeep.xn (sg13_lv_nmos) b-d 0.3000 V at 0.3000 us",
+        "hv n-well on xdut.boost largest forward bias: xdut.xstage.xhv (sg13_hv_pmos) d-b 0.2500 V at 0.2000 us",
+        "lv n-well on vin largest forward bias: xdut.xstage.xinv.xp (sg13_lv_pmos) d-b 0.4500 V at 0.6000 us",
+        "lv p-well on 0 largest forward bias: xdut.xkeep.xn (sg13_lv_nmos) b-d 0.3000 V at 0.3000 us",
+    ]
 
 
 def test_nmos_forward_bias_is_bulk_above_drain(tmp_path):
     lone = [device("x.n", "sg13_lv_nmos", "d", "g", "0", "0"), device("x.h", "sg13_hv_nmos", "h", "g", "0", "0")]
     columns = single_columns({"d": [1.0, -0.3, 1.0, 1.0, 1.0], "g": 0.0, "h": [0.5, 0.5, 0.5, 0.5, -0.2]})
-    _, forward = measure_columns(lone, columns, tmp_path)
+    _, forward, _ = measure_columns(lone, columns, tmp_path)
     assert forward["lv"].value == pytest.approx(0.3, abs=1e-12)
     assert (forward["lv"].terminals, forward["lv"].time) == ("b-d", 1e-9)
     assert forward["hv"].value == pytest.approx(0.2, abs=1e-12)
@@ -162,7 +181,7 @@ def test_nmos_forward_bias_is_bulk_above_drain(tmp_path):
 def test_forward_bias_may_be_negative(tmp_path):
     lone = [device("x.p", "sg13_hv_pmos", "d", "g", "s", "w")]
     columns = single_columns({"d": 0.5, "g": 0.0, "s": 1.0, "w": 1.2})
-    worst, forward = measure_columns(lone, columns, tmp_path)
+    worst, forward, _ = measure_columns(lone, columns, tmp_path)
     assert forward["hv"].value == pytest.approx(-0.2, abs=1e-12)
     assert worst["hv"].value == pytest.approx(1.2, abs=1e-12)
 
@@ -174,7 +193,7 @@ def test_swapped_drain_and_bulk_changes_forward_bias(tmp_path):
     hv = next(d for d in devices if d.model == "sg13_hv_pmos")
     d, g, s, b = hv.nodes
     swapped = [measure.Device(hv.path, hv.model, (b, g, s, d)) if x is hv else x for x in devices]
-    _, forward = measure_columns(swapped, case_waveform(), tmp_path)
+    _, forward, _ = measure_columns(swapped, case_waveform(), tmp_path)
     assert forward["hv"].value == pytest.approx(2.6, abs=1e-9)
     assert forward["hv"].value != pytest.approx(0.25, abs=0.01)
 
@@ -184,7 +203,7 @@ def test_swapped_ports_in_hierarchy_change_result(tmp_path):
     top = (CASES / "top.spice").read_text().replace("xstage clk vout boost", "xstage clk boost vout")
     measure.parse_netlist(top, "swapped", drop_includes=True, into=netlist)
     devices = measure.flatten(netlist, "fib3x", "xdut", TOP_NODES)
-    _, forward = measure_columns(devices, case_waveform(), tmp_path)
+    _, forward, _ = measure_columns(devices, case_waveform(), tmp_path)
     assert forward["hv"].value == pytest.approx(2.6, abs=1e-9)
 
 
@@ -196,7 +215,7 @@ def test_worst_device_first_or_last(tmp_path):
     other = device("x.other", "sg13_lv_pmos", "c", "0", "c", "c")
     columns = single_columns({"a": [0.2, 1.2, 0.2, 0.2, 0.2], "c": [0.0, 0.0, 0.0, 1.1, 0.0]})
     for order in ([high, low, other], [low, other, high]):
-        worst, _ = measure_columns(order, columns, tmp_path)
+        worst, _, _ = measure_columns(order, columns, tmp_path)
         assert worst["lv"].device.path == "x.high"
         assert worst["lv"].value == pytest.approx(1.2, abs=1e-12)
         assert worst["lv"].time == 1e-9
@@ -207,9 +226,39 @@ def test_worst_forward_device_first_or_last(tmp_path):
     shallow = device("x.shallow", "sg13_hv_nmos", "q", "0", "0", "0")
     columns = single_columns({"p": [0.0, 0.0, -0.4, 0.0, 0.0], "q": [-0.2, 0.0, 0.0, 0.0, 0.0]})
     for order in ([deep, shallow], [shallow, deep]):
-        _, forward = measure_columns(order, columns, tmp_path)
+        _, forward, _ = measure_columns(order, columns, tmp_path)
         assert forward["hv"].device.path == "x.deep"
         assert forward["hv"].value == pytest.approx(0.4, abs=1e-12)
+
+
+def test_each_well_keeps_its_own_worst(tmp_path):
+    deep = device("x.deep", "sg13_hv_pmos", "p", "0", "w1", "w1")
+    shallow = device("x.shallow", "sg13_hv_pmos", "q", "0", "w2", "w2")
+    columns = single_columns({"p": [0.0, 0.0, 1.5, 1.0, 1.0], "q": [1.2, 1.0, 1.0, 1.0, 1.0], "w1": 1.0, "w2": 1.0})
+    for order in ([deep, shallow], [shallow, deep]):
+        _, forward, wells = measure_columns(order, columns, tmp_path)
+        assert wells[("hv", "p", "w1")].value == pytest.approx(0.5, abs=1e-12)
+        assert wells[("hv", "p", "w1")].time == 2e-9
+        assert wells[("hv", "p", "w2")].value == pytest.approx(0.2, abs=1e-12)
+        assert wells[("hv", "p", "w2")].time == 0.0
+        kinds = measure.well_kinds(wells)
+        assert kinds[("hv", "p")].device.path == "x.deep"
+        assert forward["hv"].device.path == "x.deep"
+
+
+def test_well_kinds_keep_polarities_apart(tmp_path):
+    nmos = device("x.n", "sg13_lv_nmos", "a", "0", "0", "0")
+    pmos = device("x.p", "sg13_lv_pmos", "c", "0", "vin", "vin")
+    columns = single_columns({"a": [0.0, -0.4, 0.0, 0.0, 0.0], "c": [1.0, 1.0, 1.0, 1.1, 1.0], "vin": 1.0})
+    for order in ([nmos, pmos], [pmos, nmos]):
+        _, forward, wells = measure_columns(order, columns, tmp_path)
+        kinds = measure.well_kinds(wells)
+        assert (kinds[("lv", "n")].device.path, kinds[("lv", "n")].terminals) == ("x.n", "b-d")
+        assert kinds[("lv", "n")].value == pytest.approx(0.4, abs=1e-12)
+        assert (kinds[("lv", "p")].device.path, kinds[("lv", "p")].terminals) == ("x.p", "d-b")
+        assert kinds[("lv", "p")].value == pytest.approx(0.1, abs=1e-12)
+        assert kinds[("lv", "p")].time == pytest.approx(3e-9, abs=1e-18)
+        assert forward["lv"].device.path == "x.n"
 
 
 @pytest.mark.parametrize("nets, label, value", [
@@ -219,7 +268,7 @@ def test_worst_forward_device_first_or_last(tmp_path):
 ])
 def test_worst_pair_anywhere_in_the_order(tmp_path, nets, label, value):
     columns = single_columns(nets)
-    worst, _ = measure_columns([device("x.m", "sg13_lv_pmos", "d", "g", "s", "b")], columns, tmp_path)
+    worst, _, _ = measure_columns([device("x.m", "sg13_lv_pmos", "d", "g", "s", "b")], columns, tmp_path)
     assert worst["lv"].terminals == label
     assert worst["lv"].value == pytest.approx(value, abs=1e-12)
 
@@ -229,14 +278,14 @@ def test_peak_at_first_or_last_sample(tmp_path, sample):
     wave = np.full(5, 0.5)
     wave[sample] = 1.25
     columns = single_columns({"d": wave, "g": 0.0})
-    worst, _ = measure_columns([device("x.m", "sg13_lv_nmos", "d", "g", "0", "0")], columns, tmp_path)
+    worst, _, _ = measure_columns([device("x.m", "sg13_lv_nmos", "d", "g", "0", "0")], columns, tmp_path)
     assert worst["lv"].value == pytest.approx(1.25, abs=1e-12)
     assert worst["lv"].time == pytest.approx(sample * 1e-9, abs=1e-18)
 
 
 def test_negative_excursion_counts(tmp_path):
     columns = single_columns({"d": [0.0, 0.0, -1.4, 0.0, 0.0], "g": 0.0})
-    worst, _ = measure_columns([device("x.m", "sg13_lv_nmos", "d", "g", "0", "0")], columns, tmp_path)
+    worst, _, _ = measure_columns([device("x.m", "sg13_lv_nmos", "d", "g", "0", "0")], columns, tmp_path)
     assert worst["lv"].value == pytest.approx(1.4, abs=1e-12)
 
 
@@ -287,7 +336,7 @@ def test_conflicting_definition_fails():
 def test_bad_instance_fails(instance, message):
     text = (".subckt child a\n.ends\n"
             f".subckt leaf a y vdd vss\n{instance}\n.ends\n"
-            ".subckt fib3x vin vout vss clk en ready\nxl clk vout vin vss leaf\n.ends\n")
+            ".subckt fib3x vin vout vss clk en\nxl clk vout vin vss leaf\n.ends\n")
     netlist = measure.parse_netlist(text, "bad")
     with pytest.raises(measure.NetlistError, match=message):
         measure.flatten(netlist, "fib3x", "xdut", TOP_NODES)
@@ -301,9 +350,9 @@ def test_missing_top_cell_fails():
 
 def test_kind_without_devices_fails(tmp_path):
     lone = [device("x.m", "sg13_lv_nmos", "d", "0", "0", "0")]
-    worst, forward = measure_columns(lone, single_columns({"d": 1.0}), tmp_path)
+    worst, forward, _ = measure_columns(lone, single_columns({"d": 1.0}), tmp_path)
     with pytest.raises(ValueError, match="sg13_hv"):
-        measure.report(worst, forward)
+        measure.report(worst, forward, {})
 
 
 # bad raw files
@@ -380,7 +429,7 @@ def test_top_level_drops_includes():
 
 def test_enable_wave_edges():
     wave = stress.enable_wave(1.1, stress.EN_STEPS, 1e-9)
-    assert wave == ("pwl(0 0 2e-07 0 2.01e-07 1.1 1.2e-05 1.1 1.2001e-05 0 1.3e-05 0 1.3001e-05 1.1)")
+    assert wave == "pwl(0 0 2e-07 0 2.01e-07 1.1 7e-06 1.1 7.001e-06 0 8e-06 0 8.001e-06 1.1)"
 
 
 def test_deck_stimulus():
@@ -389,9 +438,14 @@ def test_deck_stimulus():
     assert "generated by benches/stress.py" in lines[0]
     assert lines[1:3] == [".include h.spice", ".include n.spice"]
     assert "rclk clk_source clk 1k" in lines and "ren en_source en 1k" in lines
-    assert "xdut vin vout 0 clk en ready fib3x" in lines
+    assert "xdut vin vout 0 clk en fib3x" in lines
     assert ".save v(clk) v(xdut.boost) v(vout)" in lines
-    assert ".tran 2e-10 2e-05 0 2e-10" in lines
+    assert ".tran 2e-10 1e-05 0 2e-10" in lines
+    assert ".option method=gear reltol=1e-3" in lines
+    usage = lines.index("rusage traniter trantime accept rejected")
+    assert lines.index("run") < lines.index("write stress.raw") < usage
+    assert "cclk_wire clk 0 50f" in lines and "cen_wire en 0 50f" in lines
+    assert next(line for line in lines if line.startswith("vin ")) == "vin vin 0 pwl(0 0 1e-08 1.1)"
 
     clock = next(line for line in lines if line.startswith("vclk")).split("(")[1].rstrip(")").split()
     low, high, delay, rise, fall, width, period = (float(word) for word in clock)
@@ -400,6 +454,32 @@ def test_deck_stimulus():
     edges = [delay + k * period + offset for k in range(300) for offset in (0.0, period / 2)]
     for time, _ in stress.EN_STEPS:
         assert min(abs(time - edge) for edge in edges) >= 19e-9
+
+
+def test_deck_parks_and_enables_again_without_ready_load():
+    text = stress.deck("h.spice", "n.spice", stress.top_text(CASES / "top.spice"), ["clk"], 1.1)
+    assert "ready" not in text.lower() and "sg13g2_inv" not in text.lower()
+
+    source = next(line for line in text.splitlines() if line.startswith("ven en_source 0 pwl("))
+    words = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(words[0::2], words[1::2]))
+    edges = [(start, end, level_after) for (start, level_before), (end, level_after) in zip(points, points[1:])
+             if level_before != level_after]
+    assert [(start, end - start, level) for start, end, level in edges] == [
+        (pytest.approx(0.2e-6, abs=1e-15), pytest.approx(1e-9, abs=1e-15), 1.1),
+        (pytest.approx(7e-6, abs=1e-15), pytest.approx(1e-9, abs=1e-15), 0.0),
+        (pytest.approx(8e-6, abs=1e-15), pytest.approx(1e-9, abs=1e-15), 1.1),
+    ]
+    assert points[-1] == (pytest.approx(8.001e-6, abs=1e-15), 1.1)
+
+    stop = next(line for line in text.splitlines() if line.startswith(".tran")).split()[2]
+    assert float(stop) == pytest.approx(10e-6, abs=1e-15)
+
+
+def test_top_nodes_fit_the_design_top_level():
+    netlist = measure.parse_netlist(stress.top_text(stress.TOP), "fib3x.spice")
+    assert netlist.subckts["fib3x"].ports == ["vin", "vout", "vss", "clk", "en"]
+    assert len(stress.TOP_NODES) == len(netlist.subckts["fib3x"].ports)
 
 
 def test_command_without_environment_fails(monkeypatch, capsys):
@@ -440,7 +520,8 @@ def test_stand_in_runs_in_ngspice(monkeypatch, tmp_path, capsys):
     stand_in(monkeypatch, tmp_path)
     assert stress.main(["--top", str(CASES / "standin_top.spice")]) == 0
     figures = {}
-    for line in capsys.readouterr().out.splitlines():
+    out = capsys.readouterr().out
+    for line in out.splitlines():
         name, equals, value = line.partition(" = ")
         if equals:
             figures[name] = float(value)
@@ -450,6 +531,11 @@ def test_stand_in_runs_in_ngspice(monkeypatch, tmp_path, capsys):
     assert 1.09 < figures["lv_max_v"] < 1.16
     assert 0.0 <= figures["hv_fwd_max_v"] < 0.1
     assert 0.0 <= figures["lv_fwd_max_v"] < 0.1
+    lines = out.splitlines()
+    assert any(line.startswith("hv largest terminal voltage: xdut.xinv.xp (sg13_hv_pmos) ") for line in lines)
+    assert any(line.startswith("lv largest terminal voltage: xdut.xinv.xn (sg13_lv_nmos) ") for line in lines)
+    assert any(line.startswith("hv n-well on vin largest forward bias: xdut.xinv.xp ") for line in lines)
+    assert any(line.startswith("lv p-well on 0 largest forward bias: xdut.xinv.xn ") for line in lines)
     saved = (tmp_path / "run" / "stress.sp").read_text()
     assert ".save v(xdut.vout)" not in saved and "v(vout)" in saved
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()

@@ -1,35 +1,52 @@
-# Known signals for the measurements of the load, no-load and start-up testbenches.
-# A signal is a level, or [time_ns, level] points joined linearly, repeated every period
-# from start when a period is given. iin_ua is drawn from vin and is7_ua flows from t2
-# through S7 into vout. Signals left out do not exist in the deck.
+# Known signals for the measurements of the load, no-load and start-up testbenches, which run
+# with their own sources at tt (1.0 V) around a stand-in for fib3x. A signal is a level, or
+# [time_ns, level] points joined linearly, repeated every period from start when a period is
+# given. iin_ua is drawn from vin, iclk_ua from the clock pin, and is7_ua flows from t2 through
+# S7 into vout. g7 is the S7 gate, and a signal ending in _bumps adds one-off steps in series.
+# vin and en replace the testbench's own sources, and elements replaces or removes others.
 #
-# The load and no-load window runs from 4500.5 ns to 5140.5 ns and the 8 periods before
-# it from 3860.5 ns. A triangle on vout from 20.5 ns peaks at 60.5 ns + k 80 ns. The
-# start-up bursts are enabled at 500.5 ns and 13500.5 ns, when en crosses 0.45 V, and their
-# finals are the means from 11860 ns to 12500 ns and from 24860 ns to 25500 ns.
+# A time or level may be an expression of the testbench's own times in ns. The load and no-load
+# windows run from window_from to window_to, the 4 periods before from before_from, and clk
+# rises at first_edge. A start-up burst counts from start1 (the later of en1, where en crosses
+# 0.5 V, and vin90) or from en2 and ends at end1 or stop, and its last 8 periods start at from1
+# or from2. en crosses 0.5 V about 0.05 ns late through the 1 kohm and 50 fF at en.
+
+[running_signals]
 
 [startup_signals]
-vin = {points = [[0, 0], [100, 0.9]]}
-en = {points = [[0, 0], [500, 0], [501, 0.9], [12500, 0.9], [12501, 0], [13500, 0], [13501, 0.9]]}
+g7 = {period = 80, points = [[0, 3.0], [10, 3.0], [11, 0.0], [50, 0.0], [51, 3.0]]}
 
 # load
 
-# 2 mA for 10 ns a period is 250 uA, so 100 2.7 50 / (0.9 250) = 60 %
+# 2 mA for 10 ns a period is 250 uA from vin, and the clock pin takes 200 uA for 10 ns and
+# returns 100 uA for 10 ns, so 25 uA of it counts: 100 2.7 50 / (250 + 25) = 49.09 %
 [[case]]
 name = "load_triangle"
 bench = "load"
 [case.signals]
-vin = 0.9
-iin_ua = {period = 80, start = 20.5, points = [[10, 0], [11, 2000], [20, 2000], [21, 0]]}
-vout = {period = 80, start = 20.5, points = [[0, 2.69], [40, 2.71]]}
+iin_ua = {period = 80, start = "first_edge", points = [[10, 0], [11, 2000], [20, 2000], [21, 0]]}
+iclk_ua = {period = 80, start = "first_edge", points = [[0, 0], [1, 200], [10, 200], [11, 0], [40, 0], [41, -100], [50, -100], [51, 0]]}
+vout = {period = 80, start = "first_edge", points = [[0, 2.69], [40, 2.71]]}
 is7_ua = 62
 [case.expect]
 vout_v = [2.7, 0.0002]
 ripple_mv = [20.0, 0.1]
-efficiency_pct = [60.0, 0.1]
-iaux_ua = [12.0, 0.05]
+efficiency_pct = [49.091, 0.05]
+iaux_ua = [12.0, 0.1]
+clock_uw = [25.0, 0.05]
 vout_window_start_v = [2.69, 0.0002]
-vout_slope_mv_per_us = [0.0, 0.01]
+vout_slope_mv_per_us = [0.0, 0.05]
+
+# the clock current the other way round: 100 uA in, 200 uA back, so 12.5 uA counts
+[[case]]
+name = "load_clock_returned"
+base = "load_triangle"
+[case.signals]
+iclk_ua = {period = 80, start = "first_edge", points = [[0, 0], [1, -200], [10, -200], [11, 0], [40, 0], [41, 100], [50, 100], [51, 0]]}
+[case.expect]
+vout_v = [2.7, 0.0002]
+efficiency_pct = [51.429, 0.05]
+clock_uw = [12.5, 0.05]
 
 # 100 3.3 50 / (1.1 300) = 50 %, and S7 carries 21 uA beside the load
 [[case]]
@@ -43,8 +60,9 @@ is7_ua = 71
 [case.expect]
 vout_v = [3.3, 0.0002]
 ripple_mv = [0.0, 0.1]
-efficiency_pct = [50.0, 0.1]
-iaux_ua = [21.0, 0.05]
+efficiency_pct = [50.0, 0.05]
+iaux_ua = [21.0, 0.1]
+clock_uw = [0.0, 0.001]
 
 # S7 carrying less than the load cannot be a settled converter, so nothing is printed
 [[case]]
@@ -53,20 +71,19 @@ base = "load_flat"
 outcome = "error"
 signals = {is7_ua = 38}
 
-# peaks of +12 mV at 4540.5 ns and +6 mV at 5100.5 ns, troughs of -2 mV at 4580.5 ns and
-# -5 mV at 5060.5 ns, and +30 mV at 4460.5 ns before the window
+# on the triangle's peaks and troughs: +12 mV 40 ns and +6 mV 280 ns into the window, -2 mV
+# 80 ns and -5 mV 240 ns into it, and +30 mV 40 ns before it
 [[case]]
 name = "load_ripple_peak_early"
 bench = "load"
 [case.signals]
-vin = 0.9
 iin_ua = 250
-vout = {period = 80, start = 20.5, points = [[0, 2.69], [40, 2.71]]}
-vout_bumps = [[0, 0], [4458.5, 0], [4459.5, 0.03], [4461.5, 0.03], [4462.5, 0],
-    [4538.5, 0], [4539.5, 0.012], [4541.5, 0.012], [4542.5, 0],
-    [4578.5, 0], [4579.5, -0.002], [4581.5, -0.002], [4582.5, 0],
-    [5058.5, 0], [5059.5, -0.005], [5061.5, -0.005], [5062.5, 0],
-    [5098.5, 0], [5099.5, 0.006], [5101.5, 0.006], [5102.5, 0]]
+vout = {period = 80, start = "first_edge", points = [[0, 2.69], [40, 2.71]]}
+vout_bumps = [[0, 0], ["window_from-42", 0], ["window_from-41", 0.03], ["window_from-39", 0.03], ["window_from-38", 0],
+    ["window_from+38", 0], ["window_from+39", 0.012], ["window_from+41", 0.012], ["window_from+42", 0],
+    ["window_from+78", 0], ["window_from+79", -0.002], ["window_from+81", -0.002], ["window_from+82", 0],
+    ["window_from+238", 0], ["window_from+239", -0.005], ["window_from+241", -0.005], ["window_from+242", 0],
+    ["window_from+278", 0], ["window_from+279", 0.006], ["window_from+281", 0.006], ["window_from+282", 0]]
 is7_ua = 62
 [case.expect]
 vout_v = [2.7, 0.0005]
@@ -77,72 +94,71 @@ ripple_mv = [37.0, 0.1]
 name = "load_ripple_peak_late"
 bench = "load"
 [case.signals]
-vin = 0.9
 iin_ua = 250
-vout = {period = 80, start = 20.5, points = [[0, 2.69], [40, 2.71]]}
-vout_bumps = [[0, 0], [4458.5, 0], [4459.5, 0.03], [4461.5, 0.03], [4462.5, 0],
-    [4538.5, 0], [4539.5, 0.006], [4541.5, 0.006], [4542.5, 0],
-    [4578.5, 0], [4579.5, -0.005], [4581.5, -0.005], [4582.5, 0],
-    [5058.5, 0], [5059.5, -0.002], [5061.5, -0.002], [5062.5, 0],
-    [5098.5, 0], [5099.5, 0.012], [5101.5, 0.012], [5102.5, 0]]
+vout = {period = 80, start = "first_edge", points = [[0, 2.69], [40, 2.71]]}
+vout_bumps = [[0, 0], ["window_from-42", 0], ["window_from-41", 0.03], ["window_from-39", 0.03], ["window_from-38", 0],
+    ["window_from+38", 0], ["window_from+39", 0.006], ["window_from+41", 0.006], ["window_from+42", 0],
+    ["window_from+78", 0], ["window_from+79", -0.005], ["window_from+81", -0.005], ["window_from+82", 0],
+    ["window_from+238", 0], ["window_from+239", -0.002], ["window_from+241", -0.002], ["window_from+242", 0],
+    ["window_from+278", 0], ["window_from+279", 0.012], ["window_from+281", 0.012], ["window_from+282", 0]]
 is7_ua = 62
 [case.expect]
 vout_v = [2.7, 0.0005]
 ripple_mv = [37.0, 0.1]
 
-# 1 mV/us moves the period mean by 0.64 mV, inside the 1 mV limit
+# 1 mV/us (1e-6 V/ns) from before_from moves the window mean by 0.32 mV, inside the 0.5 mV limit
 [[case]]
 name = "load_slow_creep"
 bench = "load"
 [case.signals]
-vin = 0.9
 iin_ua = 250
-vout = {points = [[0, 2.696], [500.5, 2.696], [5500.5, 2.701]]}
+vout = {points = [[0, "2.7 - 1e-6*(window_from - before_from)"], ["before_from", "2.7 - 1e-6*(window_from - before_from)"],
+    ["window_from", 2.7], ["stop", "2.7 + 1e-6*(stop - window_from)"]]}
 is7_ua = 62
 [case.expect]
-vout_v = [2.70032, 0.0002]
-ripple_mv = [0.64, 0.02]
-vout_window_start_v = [2.7, 0.0002]
-vout_slope_mv_per_us = [1.0, 0.01]
+vout_v = [2.70016, 0.00002]
+ripple_mv = [0.32, 0.01]
+vout_window_start_v = [2.7, 0.00002]
+vout_slope_mv_per_us = [1.0, 0.05]
 
-# 10 mV/us moves the period mean by 6.4 mV
+# 2 mV/us moves it by 0.64 mV, outside the limit
 [[case]]
 name = "load_rising"
 bench = "load"
-absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua"]
+absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua", "clock_uw"]
 [case.signals]
-vin = 0.9
 iin_ua = 250
-vout = {points = [[0, 2.66], [500.5, 2.66], [5500.5, 2.71]]}
+vout = {points = [[0, "2.7 - 2e-6*(window_from - before_from)"], ["before_from", "2.7 - 2e-6*(window_from - before_from)"],
+    ["window_from", 2.7], ["stop", "2.7 + 2e-6*(stop - window_from)"]]}
 is7_ua = 62
 [case.expect]
-vout_window_start_v = [2.7, 0.0002]
-vout_slope_mv_per_us = [10.0, 0.02]
-unsettled_drift_v = [0.0064, 0.00002]
+vout_window_start_v = [2.7, 0.00002]
+vout_slope_mv_per_us = [2.0, 0.05]
+unsettled_drift_v = [0.00064, 0.000005]
 
 [[case]]
 name = "load_falling"
 bench = "load"
-absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua"]
+absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua", "clock_uw"]
 [case.signals]
-vin = 0.9
 iin_ua = 250
-vout = {points = [[0, 2.74], [500.5, 2.74], [5500.5, 2.69]]}
+vout = {points = [[0, "2.7 + 2e-6*(window_from - before_from)"], ["before_from", "2.7 + 2e-6*(window_from - before_from)"],
+    ["window_from", 2.7], ["stop", "2.7 - 2e-6*(stop - window_from)"]]}
 is7_ua = 62
 [case.expect]
-vout_window_start_v = [2.7, 0.0002]
-vout_slope_mv_per_us = [-10.0, 0.02]
-unsettled_drift_v = [-0.0064, 0.00002]
+vout_window_start_v = [2.7, 0.00002]
+vout_slope_mv_per_us = [-2.0, 0.05]
+unsettled_drift_v = [-0.00064, 0.000005]
 
 # a case that must fail is the base case with one input removed or moved, and the
 # base case must run clean
-# the run stops 0.5 ns past the window's end and 1 ns short of its own, so every measure succeeds
+# the run stops 0.5 ns past the window's end and short of its own, so every measure succeeds
 [[case]]
 name = "load_stopped_early"
-base = "load_flat"
+base = "load_triangle"
 outcome = "no_figure"
-absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua", "vout_window_start_v", "vout_slope_mv_per_us"]
-stop_ns = 5141
+absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua", "clock_uw", "vout_window_start_v", "vout_slope_mv_per_us"]
+stop_ns = "window_to + 0.5"
 
 [[case]]
 name = "load_without_s7"
@@ -167,7 +183,8 @@ drop = ["vout", "is7_ua"]
 name = "load_without_vin"
 base = "load_flat"
 outcome = "error"
-drop = ["vin", "iin_ua"]
+drop = ["iin_ua"]
+elements = {vin = ""}
 
 # no input power leaves the efficiency undefined
 [[case]]
@@ -176,26 +193,34 @@ base = "load_flat"
 outcome = "error"
 drop = ["iin_ua"]
 
+# the clock pin wired straight, so its current cannot be read
+[[case]]
+name = "load_without_clock_pin_source"
+base = "load_triangle"
+outcome = "error"
+elements = {vclk_pin = "rclk_pin clk clk_pin 1m"}
+
 # no-load
 
-# 1 mA for 10 ns a period is 125 uA
+# 1 mA for 10 ns a period is 125 uA, and the clock pin's current is not vin's
 [[case]]
 name = "noload_pulses"
 bench = "noload"
 [case.signals]
-vin = 1.0
-iin_ua = {period = 80, start = 20.5, points = [[30, 0], [31, 1000], [40, 1000], [41, 0]]}
+iin_ua = {period = 80, start = "first_edge", points = [[30, 0], [31, 1000], [40, 1000], [41, 0]]}
+iclk_ua = {period = 80, start = "first_edge", points = [[0, 0], [1, 200], [10, 200], [11, 0]]}
 vout = 3.0
 is7_ua = 10
 [case.expect]
 iin_ua = [125.0, 0.1]
+vout_window_start_v = [3.0, 0.00002]
+vout_slope_mv_per_us = [0.0, 0.05]
 
 # current returned into vin reads negative
 [[case]]
 name = "noload_reverse"
 bench = "noload"
 [case.signals]
-vin = 1.0
 iin_ua = -40
 vout = 3.0
 is7_ua = 10
@@ -207,21 +232,20 @@ name = "noload_rising"
 bench = "noload"
 absent = ["iin_ua"]
 [case.signals]
-vin = 1.0
 iin_ua = 125
-vout = {points = [[0, 2.96], [500.5, 2.96], [5500.5, 3.01]]}
+vout = {points = [[0, "3.0 - 2e-6*(window_from - before_from)"], ["before_from", "3.0 - 2e-6*(window_from - before_from)"],
+    ["window_from", 3.0], ["stop", "3.0 + 2e-6*(stop - window_from)"]]}
 is7_ua = 10
 [case.expect]
-vout_slope_mv_per_us = [10.0, 0.02]
-unsettled_drift_v = [0.0064, 0.00002]
+vout_slope_mv_per_us = [2.0, 0.05]
+unsettled_drift_v = [0.00064, 0.000005]
 
-# the run stops 0.5 ns past the window's end and 1 ns short of its own, so every measure succeeds
 [[case]]
 name = "noload_stopped_early"
 base = "noload_pulses"
 outcome = "no_figure"
 absent = ["iin_ua", "vout_window_start_v", "vout_slope_mv_per_us"]
-stop_ns = 5141
+stop_ns = "window_to + 0.5"
 
 [[case]]
 name = "noload_without_vout"
@@ -233,94 +257,96 @@ drop = ["vout", "is7_ua"]
 name = "noload_without_vin"
 base = "noload_pulses"
 outcome = "error"
-drop = ["vin", "iin_ua"]
+drop = ["iin_ua"]
+elements = {vin = ""}
 
 # start-up
 
-# linear rises from 0.9 V to 2.7 V, so 2.43 V is reached 85 % into each rise:
-# 3 us from 600 ns (2.6495 us) and 4.5 us from 13600 ns (3.9245 us)
-[[case]]
-name = "startup_second_slower"
-bench = "startup"
-[case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.7], [12500, 2.7], [12600, 0.9], [13600, 0.9], [18100, 2.7]]}
-[case.expect]
-t90_us = [3.9245, 0.002]
-burst1_t90_us = [2.6495, 0.002]
-burst2_t90_us = [3.9245, 0.002]
-burst1_final_v = [2.7, 0.0002]
-burst2_final_v = [2.7, 0.0002]
-
+# linear rises from 1 V to 3 V reach 2.7 V 85 % into the rise: the first from 100 ns to
+# 3100 ns after start1, 2650 ns, and the second from en2 to 200 ns after it, 170 ns
 [[case]]
 name = "startup_first_slower"
 bench = "startup"
 [case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [5100, 2.7], [12500, 2.7], [12600, 0.9], [13600, 0.9], [16600, 2.7]]}
+vout = {points = [[0, 0], [100, 1.0], ["start1+100", 1.0], ["start1+3100", 3.0], ["end1", 3.0], ["end1+100", 1.0],
+    ["en2", 1.0], ["en2+200", 3.0]]}
 [case.expect]
-t90_us = [3.9245, 0.002]
-burst1_t90_us = [3.9245, 0.002]
-burst2_t90_us = [2.6495, 0.002]
+t90_us = [2.65, 0.002]
+burst1_t90_us = [2.65, 0.002]
+burst2_t90_us = [0.17, 0.002]
+burst1_final_v = [3.0, 0.0002]
+burst2_final_v = [3.0, 0.0002]
+burst1_drift_v = [0.0, 0.00001]
+burst2_drift_v = [0.0, 0.00001]
 
-# en edges of 200 ns centred on 500 ns, 12500 ns and 13500 ns, where en is at 0.45 V
+# the first rise over 100 ns from start1 reaches 2.7 V after 85 ns
 [[case]]
-name = "startup_slow_enable"
+name = "startup_second_slower"
 bench = "startup"
 [case.signals]
-en = {points = [[0, 0], [400, 0], [600, 0.9], [12400, 0.9], [12600, 0], [13400, 0], [13600, 0.9]]}
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.7], [12500, 2.7], [12700, 0.9], [13600, 0.9], [18100, 2.7]]}
+vout = {points = [[0, 0], [100, 1.0], ["start1", 1.0], ["start1+100", 3.0], ["end1", 3.0], ["end1+100", 1.0],
+    ["en2", 1.0], ["en2+200", 3.0]]}
 [case.expect]
-t90_us = [3.925, 0.002]
-burst1_t90_us = [2.65, 0.002]
+t90_us = [0.17, 0.002]
+burst1_t90_us = [0.085, 0.002]
+burst2_t90_us = [0.17, 0.002]
 
-# a 2 mV/us creep after the first rise settles within 1.28 mV, and its final of 2.71716 V
-# puts the 90 % point at 2.44544 V, 3175.7 ns
+# en edges of 200 ns centred on the testbench's own
+[[case]]
+name = "startup_slow_enable"
+base = "startup_first_slower"
+[case.signals]
+en = {points = [[0, 0], ["en1-100", 0], ["en1+100", 1], ["park-100", 1], ["park+100", 0], ["en2-100", 0], ["en2+100", 1]]}
+[case.expect]
+t90_us = [2.65, 0.002]
+burst1_t90_us = [2.65, 0.002]
+burst2_t90_us = [0.17, 0.002]
+
+# vout sags only to 2.9 V while parked, above the second burst's 2.7 V target
+[[case]]
+name = "startup_second_starts_above"
+bench = "startup"
+[case.signals]
+vout = {points = [[0, 0], [100, 1.0], ["start1+100", 1.0], ["start1+3100", 3.0], ["end1", 3.0], ["end1+100", 2.9],
+    ["en2", 2.9], ["en2+200", 3.0]]}
+[case.expect]
+t90_us = [2.65, 0.002]
+burst1_t90_us = [2.65, 0.002]
+burst2_t90_us = [0.0, 0.0001]
+
+# vout is up before en rises, then drops to 1 V while parked
+[[case]]
+name = "startup_first_starts_above"
+bench = "startup"
+[case.signals]
+vout = {points = [[0, 0], [100, 3.0], ["end1", 3.0], ["end1+100", 1.0], ["en2", 1.0], ["en2+200", 3.0]]}
+[case.expect]
+t90_us = [0.17, 0.002]
+burst1_t90_us = [0.0, 0.0001]
+burst2_t90_us = [0.17, 0.002]
+
+[[case]]
+name = "startup_both_start_above"
+bench = "startup"
+[case.signals]
+vout = {points = [[0, 0], [100, 3.0]]}
+[case.expect]
+t90_us = [0.0, 0.0001]
+burst1_t90_us = [0.0, 0.0001]
+burst2_t90_us = [0.0, 0.0001]
+
+# 2 mV/us over the first burst's last 2 us moves its mean by 1.28 mV, and its final of
+# 3.00336 V puts the 90 % point at 2.703024 V, 2654.54 ns after start1
 [[case]]
 name = "startup_slow_creep"
 bench = "startup"
 [case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.7], [12500, 2.7178], [12600, 0.9], [13600, 0.9], [16600, 2.7]]}
+vout = {points = [[0, 0], [100, 1.0], ["start1+100", 1.0], ["start1+3100", 3.0], ["end1-2000", 3.0], ["end1", 3.004],
+    ["end1+100", 1.0], ["en2", 1.0], ["en2+200", 3.0]]}
 [case.expect]
-t90_us = [2.6752, 0.002]
-burst1_final_v = [2.71716, 0.0002]
+t90_us = [2.65454, 0.002]
+burst1_final_v = [3.00336, 0.0002]
 burst1_drift_v = [0.00128, 0.00001]
-
-# a first final of 2.4 V is under 2.75 0.9 V but over 2.5 0.9 V
-[[case]]
-name = "startup_first_low"
-bench = "startup"
-absent = ["t90_us"]
-[case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.4], [12500, 2.4], [12600, 0.9], [13600, 0.9], [18100, 2.7]]}
-[case.expect]
-burst1_final_v = [2.4, 0.0002]
-
-[[case]]
-name = "startup_loaded_first_low"
-bench = "startup_loaded"
-[case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.4], [12500, 2.4], [12600, 0.9], [13600, 0.9], [18100, 2.7]]}
-[case.expect]
-t90_us = [3.9245, 0.002]
-burst1_t90_us = [2.6195, 0.002]
-
-[[case]]
-name = "startup_second_low"
-bench = "startup"
-absent = ["t90_us"]
-[case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.7], [12500, 2.7], [12600, 0.9], [13600, 0.9], [18100, 2.4]]}
-[case.expect]
-burst2_final_v = [2.4, 0.0002]
-
-# 2.2 V is under 2.5 0.9 V
-[[case]]
-name = "startup_loaded_second_low"
-bench = "startup_loaded"
-absent = ["t90_us"]
-[case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.7], [12500, 2.7], [12600, 0.9], [13600, 0.9], [18100, 2.2]]}
-[case.expect]
-burst2_final_v = [2.2, 0.0002]
 
 # 5 mV/us moves a burst mean by 3.2 mV, outside the 2 mV limit
 [[case]]
@@ -328,7 +354,8 @@ name = "startup_first_rising"
 bench = "startup"
 absent = ["t90_us"]
 [case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.65], [12500, 2.6945], [12600, 0.9], [13600, 0.9], [16600, 2.7]]}
+vout = {points = [[0, 0], [100, 1.0], ["start1+100", 1.0], ["start1+3100", 2.99], ["end1-2000", 2.99], ["end1", 3.0],
+    ["end1+100", 1.0], ["en2", 1.0], ["en2+200", 3.0]]}
 [case.expect]
 burst1_drift_v = [0.0032, 0.00001]
 
@@ -337,78 +364,149 @@ name = "startup_second_falling"
 bench = "startup"
 absent = ["t90_us"]
 [case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.7], [12500, 2.7], [12600, 0.9], [13600, 0.9], [16600, 2.75], [25500, 2.7055]]}
+vout = {points = [[0, 0], [100, 1.0], ["start1+100", 1.0], ["start1+3100", 3.0], ["end1", 3.0], ["end1+100", 1.0],
+    ["en2", 1.0], ["en2+150", 3.0065], ["stop-1300", 3.0065], ["stop", 3.0]]}
 [case.expect]
 burst2_drift_v = [-0.0032, 0.00001]
 
-# vout is already up when en rises, so it never rises through 90 % after it
+# a first final of 2.7 V is under 2.75 VIN but over 2.5 VIN
 [[case]]
-name = "startup_first_never_crosses"
+name = "startup_first_low"
 bench = "startup"
-outcome = "no_figure"
 absent = ["t90_us"]
 [case.signals]
-vout = {points = [[0, 0], [100, 2.7], [12500, 2.7], [12600, 0.9], [13600, 0.9], [16600, 2.7]]}
+vout = {points = [[0, 0], [100, 1.0], ["start1+100", 1.0], ["start1+3100", 2.7], ["end1", 2.7], ["end1+100", 1.0],
+    ["en2", 1.0], ["en2+200", 3.0]]}
+[case.expect]
+burst1_final_v = [2.7, 0.0002]
 
-# vout stays up while parked
 [[case]]
-name = "startup_second_never_crosses"
+name = "startup_second_low"
 bench = "startup"
-outcome = "no_figure"
 absent = ["t90_us"]
 [case.signals]
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.7]]}
+vout = {points = [[0, 0], [100, 1.0], ["start1+100", 1.0], ["start1+3100", 3.0], ["end1", 3.0], ["end1+100", 1.0],
+    ["en2", 1.0], ["en2+200", 2.7]]}
+[case.expect]
+burst2_final_v = [2.7, 0.0002]
+
+# S7 held off, or its gate beating below half of vout though above half of vin
+[[case]]
+name = "startup_gate_stuck"
+base = "startup_first_slower"
+outcome = "no_figure"
+absent = ["t90_us"]
+signals = {g7 = 3.0}
+
+[[case]]
+name = "startup_gate_below_half_vout"
+base = "startup_first_slower"
+outcome = "no_figure"
+absent = ["t90_us"]
+signals = {g7 = {period = 80, points = [[0, 1.4], [10, 1.4], [11, 0.0], [50, 0.0], [51, 1.4]]}}
+
+# the S7 gate held high over the last 81 ns of a burst misses a fall there
+[[case]]
+name = "startup_gate_misses_first"
+base = "startup_first_slower"
+outcome = "no_figure"
+absent = ["t90_us"]
+signals = {g7_bumps = [[0, 0], ["end1-82", 0], ["end1-81", 3.0], ["end1", 3.0], ["end1+1", 0]]}
+
+[[case]]
+name = "startup_gate_misses_second"
+base = "startup_first_slower"
+outcome = "no_figure"
+absent = ["t90_us"]
+signals = {g7_bumps = [[0, 0], ["stop-82", 0], ["stop-81", 3.0]]}
+
+[[case]]
+name = "startup_without_gate"
+base = "startup_first_slower"
+outcome = "error"
+drop = ["g7"]
+
+[[case]]
+name = "startup_without_vout"
+base = "startup_first_slower"
+outcome = "error"
+drop = ["vout"]
+
+# en never rises
+[[case]]
+name = "startup_without_en"
+base = "startup_first_slower"
+outcome = "no_figure"
+absent = ["t90_us"]
+signals = {en = 0}
 
 # en never falls, so there is no second rise
 [[case]]
 name = "startup_without_restart"
-bench = "startup"
+base = "startup_first_slower"
 outcome = "no_figure"
 absent = ["t90_us"]
-[case.signals]
-en = {points = [[0, 0], [500, 0], [501, 0.9]]}
-vout = {points = [[0, 0], [100, 0.9], [600, 0.9], [3600, 2.7]]}
+signals = {en = {points = [[0, 0], ["en1-0.5", 0], ["en1+0.5", 1]]}}
 
-# vout is up before en rises and stays there
 [[case]]
-name = "startup_never_crosses"
-bench = "startup"
+name = "startup_without_vin"
+base = "startup_first_slower"
 outcome = "no_figure"
 absent = ["t90_us"]
-[case.signals]
-vout = {points = [[0, 0], [100, 2.7]]}
+elements = {vin = ""}
 
-[[case]]
-name = "startup_without_vout"
-base = "startup_second_slower"
-outcome = "error"
-drop = ["vout"]
-
-[[case]]
-name = "startup_without_en"
-base = "startup_second_slower"
-outcome = "error"
-drop = ["en"]
-
-# the run stops 0.5 us before its end, after both bursts have crossed 90 %
+# the run stops 0.1 us before its end, after both bursts have crossed 90 %
 [[case]]
 name = "startup_stopped_early"
-base = "startup_second_slower"
+base = "startup_first_slower"
 outcome = "no_figure"
 absent = ["t90_us"]
-stop_ns = 25000
+stop_ns = "stop - 100"
 
-# the run stops in the first burst, 2.94 us from the start, as one that ends on "timestep too small" does
+# the run stops in the first burst, as one that ends on "timestep too small" does
 [[case]]
 name = "startup_stopped_in_first_burst"
-base = "startup_second_slower"
+base = "startup_first_slower"
 outcome = "no_figure"
 absent = ["t90_us"]
-stop_ns = 2940
+stop_ns = "start1 + 2000"
+
+# the loaded testbench raises en with vin, so the first burst counts from vin90. Its final of
+# 2.6 V is over 2.5 VIN, and 2.34 V is reached 1785 ns after vin90 and 35 ns after en2.
+[[case]]
+name = "startup_loaded_from_vin"
+bench = "startup_loaded"
+[case.signals]
+vout = {points = [[0, 0], [100, 1.0], ["start1+110", 1.0], ["start1+2110", 2.6], ["end1", 2.6], ["end1+100", 2.2],
+    ["en2", 2.2], ["en2+100", 2.6]]}
+[case.expect]
+t90_us = [1.785, 0.002]
+burst1_t90_us = [1.785, 0.002]
+burst2_t90_us = [0.035, 0.002]
+burst1_final_v = [2.6, 0.0002]
+
+# the same vout fails the unloaded floor
+[[case]]
+name = "startup_unloaded_floor"
+base = "startup_loaded_from_vin"
+bench = "startup"
+outcome = "no_figure"
+absent = ["t90_us"]
+
+# 2.4 V is under 2.5 VIN
+[[case]]
+name = "startup_loaded_second_low"
+bench = "startup_loaded"
+absent = ["t90_us"]
+[case.signals]
+vout = {points = [[0, 0], [100, 1.0], ["start1+110", 1.0], ["start1+2110", 2.6], ["end1", 2.6], ["end1+100", 2.2],
+    ["en2", 2.2], ["en2+100", 2.4]]}
+[case.expect]
+burst2_final_v = [2.4, 0.0002]
 
 [[case]]
 name = "startup_loaded_stopped_early"
-base = "startup_loaded_first_low"
+base = "startup_loaded_from_vin"
 outcome = "no_figure"
 absent = ["t90_us"]
-stop_ns = 25000
+stop_ns = "stop - 100"
