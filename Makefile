@@ -1,6 +1,6 @@
 CONFIG := signoff/fibtripler.toml
 
-.PHONY: all test load-tt blocks signoff clean
+.PHONY: all test load-tt blocks crossings signoff clean
 all: ctrl
 
 include mk/ctrl.mk
@@ -52,3 +52,8 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# each block's shortest testbench at the crossings of benches/crossings.toml, once and outside
+# continuous integration; build/crossings/table.md keeps the results
+crossings: all
+	python3 scripts/crossings.py

@@ -2,9 +2,9 @@ fib3x into 50 uA from the running state
 .include spice/fib3x.spice
 .include benches/running.inc
 
-* vout at the start, as a multiple of vin, and the length of the run in clock periods
-.param vout_ratio=2.72
-.csparam periods=32
+* vout at the start, below 3 VIN, and the length of the run in clock periods
+.param vout_drop=0.29
+.csparam periods=36
 
 .option method=gear reltol=1e-3
 

@@ -15,9 +15,9 @@ xdut vin vout 0 clk_pin en fib3x
 * running state in phase b, 20 ns before a rising clk edge
 * uic starts every node that is not set here from zero, so the logic, the latches, the gate
 * drive and read-back, and the plates of every capacitor unit with its inner node are set
-.param vo={vout_ratio*vdd}
+.param vo={3*vdd - vout_drop} vt={2*vdd - 0.45*vout_drop}
 .include benches/ctrl_running.ic
-.ic v(vout)={vo} v(xdut.t1)={2*vdd} v(xdut.b1)={vdd} v(xdut.t2)={2*vdd} v(xdut.b2)=0
+.ic v(vout)={vo} v(xdut.t1)={vt} v(xdut.b1)={vdd} v(xdut.t2)={vt} v(xdut.b2)=0
 .ic v(xdut.xnolap.clkn)={vdd} v(xdut.xnolap.runn)=0 v(xdut.xnolap.ph)=0 v(xdut.xnolap.phn)={vdd}
 .ic v(xdut.xnolap.g1n)={vdd} v(xdut.xnolap.g3n)={vdd} v(xdut.xnolap.g5n)=0 v(xdut.xnolap.g6n)=0
 .ic v(xdut.ta)=0 v(xdut.tan)={vdd} v(xdut.tb)={vdd} v(xdut.tbn)=0
@@ -29,15 +29,16 @@ xdut vin vout 0 clk_pin en fib3x
 .ic v(xdut.xcore.xlsa.sn)={vo} v(xdut.xcore.xlsa.rn)={vo} v(xdut.xcore.xlsb.sn)={vo} v(xdut.xcore.xlsb.rn)={vo}
 .ic v(xdut.xcore.h7a)={vo} v(xdut.xcore.h7b)=0 v(xdut.xcore.g7)={vo} v(xdut.xcore.h2a)={vo} v(xdut.xcore.g2)=0
 .ic v(xdut.xcore.h4a)=0 v(xdut.xcore.h4b)={vo} v(xdut.xcore.g4)=0
-.ic v(xdut.xcore.y7)=0 v(xdut.za)={vdd} v(xdut.zan)=0 v(xdut.xcore.y4)={2*vdd} v(xdut.zb)=0 v(xdut.zbn)={vdd}
+.ic v(xdut.xcore.y7)=0 v(xdut.xcore.pa)={vdd} v(xdut.za)={vdd} v(xdut.zan)=0
+.ic v(xdut.xcore.y4)={vt} v(xdut.xcore.pb)=0 v(xdut.zb)=0 v(xdut.zbn)={vdd}
 .ic v(xdut.ona)=0 v(xdut.onb)={vdd}
 .ic v(xdut.xcore.n2c)={vo} v(xdut.xcore.c1)=0 v(xdut.xcore.gb)={vo} v(xdut.xcore.r)=0 v(xdut.xcore.rst)=0
-.ic v(xdut.xcaps.xc1_0.1)={2*vdd} v(xdut.xcaps.xc2_0.1)={2*vdd}
-.ic v(xdut.xcaps.xc1_1.1)={2*vdd} v(xdut.xcaps.xc2_1.1)={2*vdd}
-.ic v(xdut.xcaps.xc1_2.1)={2*vdd} v(xdut.xcaps.xc2_2.1)={2*vdd}
-.ic v(xdut.xcaps.xc1_3.1)={2*vdd} v(xdut.xcaps.xc2_3.1)={2*vdd}
-.ic v(xdut.xcaps.xc1_4.1)={2*vdd} v(xdut.xcaps.xc2_4.1)={2*vdd}
-.ic v(xdut.xcaps.xc1_5.1)={2*vdd} v(xdut.xcaps.xc2_5.1)={2*vdd}
+.ic v(xdut.xcaps.xc1_0.1)={vt} v(xdut.xcaps.xc2_0.1)={vt}
+.ic v(xdut.xcaps.xc1_1.1)={vt} v(xdut.xcaps.xc2_1.1)={vt}
+.ic v(xdut.xcaps.xc1_2.1)={vt} v(xdut.xcaps.xc2_2.1)={vt}
+.ic v(xdut.xcaps.xc1_3.1)={vt} v(xdut.xcaps.xc2_3.1)={vt}
+.ic v(xdut.xcaps.xc1_4.1)={vt} v(xdut.xcaps.xc2_4.1)={vt}
+.ic v(xdut.xcaps.xc1_5.1)={vt} v(xdut.xcaps.xc2_5.1)={vt}
 .ic v(xdut.xcaps.xcout_0.1)={vo} v(xdut.xcaps.xcout_1.1)={vo} v(xdut.xcaps.xcout_2.1)={vo}
 .ic v(xdut.xcaps.xcout_3.1)={vo} v(xdut.xcaps.xcout_4.1)={vo} v(xdut.xcaps.xcout_5.1)={vo}
 .ic v(xdut.xcaps.xcout_6.1)={vo} v(xdut.xcaps.xcout_7.1)={vo} v(xdut.xcaps.xcout_8.1)={vo}

@@ -4,7 +4,7 @@
 vin vin 0 pwl(0 0 100n {vdd})
 vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 39n 80n)
 rclk clk_source clk 1k
-ven en_source 0 pwl(0 0 {en_from} 0 {en_from+en_edge} {vdd} 9.5u {vdd} 9.501u 0 10.5u 0 10.501u {vdd})
+ven en_source 0 pwl(0 0 {en_from} 0 {en_from+en_edge} {vdd} {burst_end} {vdd} {burst_end+1n} 0 {restart} 0 {restart+1n} {vdd})
 ren en_source en 1k
 
 * wiring and input load of the chip at clk and en, seen through the 1 kohm sources
@@ -16,8 +16,6 @@ xdut vin vout 0 clk en fib3x
 save v(vout) v(vin) v(en) v(xdut.xcore.g7)
 let period = 80n
 let window = 8
-let burst_end = 9.5u
-let stop = 12u
 tran 0.2n $&stop uic
 
 * a run that stopped early, on an error or an interruption, ends short of stop

@@ -17,9 +17,9 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"
 
 CLOCK_PERIOD = 80e-9
 EDGE = 1e-9
-SUPPLY_EDGE = 10e-9
-EN_STEPS = [(0.2e-6, 1), (7e-6, 0), (8e-6, 1)]
-STOP = 10e-6
+SUPPLY_EDGE = 100e-9
+EN_STEPS = [(0.2e-6, 1), (6e-6, 0), (7e-6, 1)]
+STOP = 8.5e-6
 STEP = 0.2e-9
 SAVE_PER_LINE = 8
 
@@ -76,7 +76,9 @@ def deck(header, netlist, top, nets, vdd, stop=STOP, steps=EN_STEPS, raw="stress
         "cen_wire en 0 50f",
         f"xdut {' '.join(TOP_NODES)} {TOP_CELL}",
         "",
-        ".option method=gear reltol=1e-3",
+        # the stress is a peak over every edge. at reltol 1e-3 the integrator overshoots a floating
+        # node inside a flip-flop by up to 60 mV and at 1e-4 by 20 mV, against 1 mV at 1e-5
+        ".option method=gear reltol=1e-5",
         *save_lines,
         f".tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
         "",

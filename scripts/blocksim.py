@@ -11,15 +11,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "fibtripler.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 DIODE = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 
 def corner(name):
+    # the sign-off corners, then the crossings that are run once outside the sign-off
     corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    if CROSSINGS.exists():
+        corners |= {c["name"]: c for c in tomllib.loads(CROSSINGS.read_text()).get("corner", [])}
     if name not in corners:
-        sys.exit(f"blocksim: no corner {name} in {LIMITS.name}")
+        sys.exit(f"blocksim: no corner {name} in {LIMITS.name} or {CROSSINGS.name}")
     return corners[name]
 
 

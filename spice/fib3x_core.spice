@@ -50,16 +50,23 @@ xb4c h4b g4 t2 vss fib3x_invhv wn=3u wp=6u
 * off request turns on, so its drain falls only once the switch no longer conducts
 xr7 y7 g7 vout vout sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xk7 y7 tan vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xe7 za y7 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xe2 za g2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ s2 off once its gate is below an hv threshold
-xua za ta vin vin sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u       $ must lose to xe7 with vout at vin
-xia za zan vin vss fib3x_invlv wn=0.3u wp=0.6u
+xcy7 y7 vss cap_cmim w=1.5u l=1.5u      $ 3.4 fF, so the s7 gate edge cannot kick y7 below vss
+xe7 pa y7 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xe2 pa g2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ s2 off once its gate is below an hv threshold
+xua pa ta vin vin sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u       $ must lose to xe7 with vout at vin
+
+* the pass nodes take kicks above vin from the hv gates beside them, so an hv inverter
+* reads each before it reaches lv gates
+xia pa zan vin vss fib3x_invhv wn=0.5u wp=1u
+xia2 zan za vin vss fib3x_invlv wn=0.3u wp=0.6u
 
 xr4 y4 g4 t1 t2 sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xk4 y4 tbn vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xe4 zb y4 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xub zb tb vin vin sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xib zb zbn vin vss fib3x_invlv wn=0.3u wp=0.6u
+xcy4 y4 vss cap_cmim w=1.5u l=1.5u
+xe4 pb y4 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xub pb tb vin vin sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xib pb zbn vin vss fib3x_invhv wn=0.5u wp=1u
+xib2 zbn zb vin vss fib3x_invlv wn=0.3u wp=0.6u
 
 * on reports, from the gate reaching its on level
 xoa g7 ona vin vss fib3x_invhv wn=0.5u wp=0.5u
@@ -79,6 +86,7 @@ xbh gb rst vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * holds sb on and resets the logic and the latches until vout can run the hv side
 xrd r vout vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xru r vss vin vin sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u      $ 220 to 470 nA
+xcr vin r cap_cmim w=2.6u l=2.6u      $ 10 fF, holds r with vin while vout jumps at power-up
 xri r rail vin vss fib3x_invlv wn=0.3u wp=0.6u
 xrr rail rst vin vss fib3x_invlv wn=0.5u wp=1u
 

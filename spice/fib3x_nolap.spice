@@ -1,12 +1,17 @@
 .subckt fib3x_nolap clk run za zan zb zbn ona onb g1 g3 g5 g6 d1 d3 d5 d6 ta tan tb tbn vdd vss
 
+* the inputs of every nmos stack are ordered so that those still on while the output stands
+* high sit nearest the output and charge the inner nodes, and the input that falls first sits
+* at the bottom; a late falling edge then cannot kick a floating inner node below vss and put
+* more than vin across the device above it
+
 * phase latch, forced to phase a while parked
 * it follows clk only once the present phase reports its top switch on, so a phase
 * that overruns its half period skips the clock edge instead of being cut short
 xclkn clk clkn vdd vss fib3x_gate_inv
 xrunn run runn vdd vss fib3x_gate_inv
-xph phn clkn ona run ph vdd vss fib3x_gate_aoi31
-xphn ph clk onb runn phn vdd vss fib3x_gate_aoi211
+xph phn ona run clkn ph vdd vss fib3x_gate_aoi31
+xphn ph onb clk runn phn vdd vss fib3x_gate_aoi211
 
 * bottom-gate levels
 xg1n g1 g1n vdd vss fib3x_gate_inv
@@ -15,21 +20,21 @@ xg5n g5 g5n vdd vss fib3x_gate_inv
 xg6n g6 g6n vdd vss fib3x_gate_inv
 
 * top switches follow their bottom plates
-xtan run ph g1 g6n tan vdd vss fib3x_gate_nand4
+xtan g1 g6n ph run tan vdd vss fib3x_gate_nand4
 xta tan ta vdd vss fib3x_gate_inv
-xtbn phn g3n g5 tbn vdd vss fib3x_gate_nand3
+xtbn g3n g5 phn tbn vdd vss fib3x_gate_nand3
 xtb tbn tb vdd vss fib3x_gate_inv
 
 * b1 goes high in phase b once s2 and s7 are off, and stays until s4 is off
-xhi1n phn za g3n zbn hi1n vdd vss fib3x_gate_aoi22
+xhi1n za phn g3n zbn hi1n vdd vss fib3x_gate_aoi22
 xhi1 hi1n hi1 vdd vss fib3x_gate_inv
-xd3 hi1 g1n d3 vdd vss fib3x_gate_nand2
+xd3 g1n hi1 d3 vdd vss fib3x_gate_nand2
 xd1 hi1 g3n d1 vdd vss fib3x_gate_nor2
 
 * b2 goes high in phase a once s4 is off, and stays until s2 and s7 are off
-xhi2n run ph zb g6n zan hi2n vdd vss fib3x_gate_aoi32
+xhi2n zb run ph g6n zan hi2n vdd vss fib3x_gate_aoi32
 xhi2 hi2n hi2 vdd vss fib3x_gate_inv
-xd6 hi2 g5n d6 vdd vss fib3x_gate_nand2
+xd6 g5n hi2 d6 vdd vss fib3x_gate_nand2
 xd5 hi2 g6n d5 vdd vss fib3x_gate_nor2
 .ends fib3x_nolap
 

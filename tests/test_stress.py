@@ -429,7 +429,7 @@ def test_top_level_drops_includes():
 
 def test_enable_wave_edges():
     wave = stress.enable_wave(1.1, stress.EN_STEPS, 1e-9)
-    assert wave == "pwl(0 0 2e-07 0 2.01e-07 1.1 7e-06 1.1 7.001e-06 0 8e-06 0 8.001e-06 1.1)"
+    assert wave == "pwl(0 0 2e-07 0 2.01e-07 1.1 6e-06 1.1 6.001e-06 0 7e-06 0 7.001e-06 1.1)"
 
 
 def test_deck_stimulus():
@@ -440,12 +440,12 @@ def test_deck_stimulus():
     assert "rclk clk_source clk 1k" in lines and "ren en_source en 1k" in lines
     assert "xdut vin vout 0 clk en fib3x" in lines
     assert ".save v(clk) v(xdut.boost) v(vout)" in lines
-    assert ".tran 2e-10 1e-05 0 2e-10" in lines
-    assert ".option method=gear reltol=1e-3" in lines
+    assert ".tran 2e-10 8.5e-06 0 2e-10" in lines
+    assert ".option method=gear reltol=1e-5" in lines
     usage = lines.index("rusage traniter trantime accept rejected")
     assert lines.index("run") < lines.index("write stress.raw") < usage
     assert "cclk_wire clk 0 50f" in lines and "cen_wire en 0 50f" in lines
-    assert next(line for line in lines if line.startswith("vin ")) == "vin vin 0 pwl(0 0 1e-08 1.1)"
+    assert next(line for line in lines if line.startswith("vin ")) == "vin vin 0 pwl(0 0 1e-07 1.1)"
 
     clock = next(line for line in lines if line.startswith("vclk")).split("(")[1].rstrip(")").split()
     low, high, delay, rise, fall, width, period = (float(word) for word in clock)
@@ -467,13 +467,13 @@ def test_deck_parks_and_enables_again_without_ready_load():
              if level_before != level_after]
     assert [(start, end - start, level) for start, end, level in edges] == [
         (pytest.approx(0.2e-6, abs=1e-15), pytest.approx(1e-9, abs=1e-15), 1.1),
-        (pytest.approx(7e-6, abs=1e-15), pytest.approx(1e-9, abs=1e-15), 0.0),
-        (pytest.approx(8e-6, abs=1e-15), pytest.approx(1e-9, abs=1e-15), 1.1),
+        (pytest.approx(6e-6, abs=1e-15), pytest.approx(1e-9, abs=1e-15), 0.0),
+        (pytest.approx(7e-6, abs=1e-15), pytest.approx(1e-9, abs=1e-15), 1.1),
     ]
-    assert points[-1] == (pytest.approx(8.001e-6, abs=1e-15), 1.1)
+    assert points[-1] == (pytest.approx(7.001e-6, abs=1e-15), 1.1)
 
     stop = next(line for line in text.splitlines() if line.startswith(".tran")).split()[2]
-    assert float(stop) == pytest.approx(10e-6, abs=1e-15)
+    assert float(stop) == pytest.approx(8.5e-6, abs=1e-15)
 
 
 def test_top_nodes_fit_the_design_top_level():
