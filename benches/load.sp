@@ -4,7 +4,7 @@ fib3x into 50 uA from the running state
 
 * vout at the start, below 3 VIN, and the length of the run in clock periods
 .param vout_drop=0.29
-.csparam periods=36
+.csparam periods=44
 
 .option method=gear reltol=1e-3
 

@@ -15,7 +15,7 @@ xdut vin vout 0 clk_pin en fib3x
 * running state in phase b, 20 ns before a rising clk edge
 * uic starts every node that is not set here from zero, so the logic, the latches, the gate
 * drive and read-back, and the plates of every capacitor unit with its inner node are set
-.param vo={3*vdd - vout_drop} vt={2*vdd - 0.45*vout_drop}
+.param vo={3*vdd - vout_drop} vt={2*vdd - 0.3*vout_drop}
 .include benches/ctrl_running.ic
 .ic v(vout)={vo} v(xdut.t1)={vt} v(xdut.b1)={vdd} v(xdut.t2)={vt} v(xdut.b2)=0
 .ic v(xdut.xnolap.clkn)={vdd} v(xdut.xnolap.runn)=0 v(xdut.xnolap.ph)=0 v(xdut.xnolap.phn)={vdd}

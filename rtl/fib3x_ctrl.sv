@@ -5,21 +5,22 @@ module fib3x_ctrl (
     output logic run
 );
 
+    logic enabled;
     logic enable_meta;
-    logic reset_n;
+    logic enable_sync;
 
-    // en low, or vout without a rail, parks the converter at once
-    assign reset_n = en & rail;
+    // en low, or vout without a rail, parks the converter at once through the gate below.
+    // The flip-flops clear on the next clk edge instead of by their asynchronous reset,
+    // because the kit's flip-flop reset while clk is low puts about 1.4 V across an inner
+    // device at 1.1 V.
+    assign enabled = en & rail;
 
     // enable synchroniser
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            enable_meta <= 1'b0;
-            run         <= 1'b0;
-        end else begin
-            enable_meta <= 1'b1;
-            run         <= enable_meta;
-        end
+    always_ff @(posedge clk) begin
+        enable_meta <= enabled;
+        enable_sync <= enable_meta & enabled;
     end
+
+    assign run = enable_sync & enabled;
 
 endmodule

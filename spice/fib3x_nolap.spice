@@ -10,7 +10,8 @@
 * that overruns its half period skips the clock edge instead of being cut short
 xclkn clk clkn vdd vss fib3x_gate_inv
 xrunn run runn vdd vss fib3x_gate_inv
-xph phn ona run clkn ph vdd vss fib3x_gate_aoi31
+* run needs no device here, because ona is low whenever the phase is forced while parked
+xph phn ona clkn ph vdd vss fib3x_gate_aoi21
 xphn ph onb clk runn phn vdd vss fib3x_gate_aoi211
 
 * bottom-gate levels
@@ -103,17 +104,15 @@ xpd y d p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xpe y e p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 .ends fib3x_gate_aoi32
 
-* y = !(a + b c d)
-.subckt fib3x_gate_aoi31 a b c d y vdd vss
+* y = !(a + b c)
+.subckt fib3x_gate_aoi21 a b c y vdd vss
 xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xnb y b m1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xnc m1 c m2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xnd m2 d vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xnb y b m1 vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xnc m1 c vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 xpa p a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xpb y b p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xpc y c p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xpd y d p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-.ends fib3x_gate_aoi31
+.ends fib3x_gate_aoi21
 
 * y = !(a + b c + d)
 .subckt fib3x_gate_aoi211 a b c d y vdd vss

@@ -166,13 +166,14 @@ while index < clk_crossings - 1
       let meta = 0
     end
   end
-  let en_level = -1
-  let rail_level = -1
-  let run_level = -1
+  * a level a few mV below vss is a valid low, so an unmeasured level starts far below it
+  let en_level = -1e3
+  let rail_level = -1e3
+  let run_level = -1e3
   meas tran en_level find v(en) at=$&sample > /dev/null
   meas tran rail_level find v(rail) at=$&sample > /dev/null
   meas tran run_level find v(xdut.run) at=$&sample > /dev/null
-  if en_level < 0 or rail_level < 0 or run_level < 0
+  if en_level < -1 or rail_level < -1 or run_level < -1
     echo "error: a mid-phase level was not measured"
     quit 1
   end

@@ -21,9 +21,9 @@ ren en_source en 1k
 xdut vin 0 clk en fib3x_wrap
 
 * flip-flop outputs and the storage nodes of their master and slave latches
-.save v(vin) v(clk) v(xdut.run) v(xdut.xctrl.enable_meta)
+.save v(vin) v(clk) v(xdut.run) v(xdut.xctrl.enable_meta) v(xdut.xctrl.enable_sync)
 .save v(xdut.xctrl.xenable_meta.net2) v(xdut.xctrl.xenable_meta.net4) v(xdut.xctrl.xenable_meta.net5) v(xdut.xctrl.xenable_meta.net6)
-.save v(xdut.xctrl.xrun.net2) v(xdut.xctrl.xrun.net4) v(xdut.xctrl.xrun.net5) v(xdut.xctrl.xrun.net6)
+.save v(xdut.xctrl.xenable_sync.net2) v(xdut.xctrl.xenable_sync.net4) v(xdut.xctrl.xenable_sync.net5) v(xdut.xctrl.xenable_sync.net6)
 * uic as in the running top-level testbenches, so every node that the .ic leaves out starts at 0 V
 .tran 0.1n 1.32u 0 0.5n uic
 
@@ -100,7 +100,7 @@ end
 let supply = v(vin)[0]
 let flop_nodes_moved = 0
 let flop_excursion_max_v = 0
-foreach node xdut.xctrl.enable_meta xdut.xctrl.xenable_meta.net4 xdut.xctrl.xenable_meta.net5 xdut.xctrl.xrun.net4 xdut.xctrl.xrun.net5
+foreach node xdut.xctrl.enable_meta xdut.xctrl.enable_sync xdut.xctrl.xenable_meta.net4 xdut.xctrl.xenable_meta.net5 xdut.xctrl.xenable_sync.net4 xdut.xctrl.xenable_sync.net5
   let level = -1
   meas tran level min v($node) from=$&settled to=$&finish > /dev/null
   if level < -0.5
@@ -114,7 +114,7 @@ foreach node xdut.xctrl.enable_meta xdut.xctrl.xenable_meta.net4 xdut.xctrl.xena
     let flop_nodes_moved = flop_nodes_moved + 1
   end
 end
-foreach node xdut.xctrl.xenable_meta.net2 xdut.xctrl.xenable_meta.net6 xdut.xctrl.xrun.net2 xdut.xctrl.xrun.net6
+foreach node xdut.xctrl.xenable_meta.net2 xdut.xctrl.xenable_meta.net6 xdut.xctrl.xenable_sync.net2 xdut.xctrl.xenable_sync.net6
   let level = -1
   meas tran level max v($node) from=$&settled to=$&finish > /dev/null
   if level < -0.5

@@ -21,14 +21,15 @@ vin = 1
 clk = {period = 80, rise = 20.5, fall = 60.5}
 "xdut.run" = 1
 "xdut.xctrl.enable_meta" = 1
+"xdut.xctrl.enable_sync" = 1
 "xdut.xctrl.xenable_meta.net2" = 0
 "xdut.xctrl.xenable_meta.net4" = 1
 "xdut.xctrl.xenable_meta.net5" = 1
 "xdut.xctrl.xenable_meta.net6" = 0
-"xdut.xctrl.xrun.net2" = 0
-"xdut.xctrl.xrun.net4" = 1
-"xdut.xctrl.xrun.net5" = 1
-"xdut.xctrl.xrun.net6" = 0
+"xdut.xctrl.xenable_sync.net2" = 0
+"xdut.xctrl.xenable_sync.net4" = 1
+"xdut.xctrl.xenable_sync.net5" = 1
+"xdut.xctrl.xenable_sync.net6" = 0
 
 # sequence
 
@@ -271,7 +272,7 @@ stop_ns = 1320
 [case.signals]
 "xdut.run" = {points = [[0, 1.36], [0.5, 0.94], [1, 1]]}
 "xdut.xctrl.enable_meta" = {points = [[0, 1.4], [1, 1]]}
-"xdut.xctrl.xrun.net6" = {points = [[0, 0.6], [1, 0]]}
+"xdut.xctrl.xenable_sync.net6" = {points = [[0, 0.6], [1, 0]]}
 "xdut.xctrl.xenable_meta.net4" = {points = [[0, 0.4], [1, 1]]}
 [case.expect]
 run_min_v = [0.94, 0.001]
@@ -335,7 +336,7 @@ name = "running_node_flips"
 deck = "benches/blocks/ctrl_running.sp"
 stop_ns = 1320
 [case.signals]
-"xdut.xctrl.xrun.net6" = [0, [700, 1], [720, 0]]
+"xdut.xctrl.xenable_sync.net6" = [0, [700, 1], [720, 0]]
 [case.expect]
 run_min_v = [1, 0.001]
 run_dips = [0, 0]
@@ -362,7 +363,7 @@ deck = "benches/blocks/ctrl_running.sp"
 stop_ns = 1320
 [case.signals]
 "xdut.xctrl.enable_meta" = [1, [500, 0.7], [510, 1]]
-"xdut.xctrl.xrun.net2" = [0, [800, 0.1], [810, 0]]
+"xdut.xctrl.xenable_sync.net2" = [0, [800, 0.1], [810, 0]]
 [case.expect]
 run_min_v = [1, 0.001]
 run_dips = [0, 0]
@@ -375,7 +376,7 @@ deck = "benches/blocks/ctrl_running.sp"
 stop_ns = 1320
 [case.signals]
 "xdut.xctrl.enable_meta" = [1, [500, 0.9], [510, 1]]
-"xdut.xctrl.xrun.net2" = [0, [800, 0.3], [810, 0]]
+"xdut.xctrl.xenable_sync.net2" = [0, [800, 0.3], [810, 0]]
 [case.expect]
 run_min_v = [1, 0.001]
 run_dips = [0, 0]
@@ -394,7 +395,7 @@ name = "running_without_flop_node"
 deck = "benches/blocks/ctrl_running.sp"
 stop_ns = 1320
 fails = true
-drop = ["xdut.xctrl.xrun.net5"]
+drop = ["xdut.xctrl.xenable_sync.net5"]
 
 [[case]]
 name = "running_without_run"
@@ -416,3 +417,21 @@ deck = "benches/blocks/ctrl_running.sp"
 stop_ns = 1320
 fails = true
 drop = ["vin"]
+
+# a low run a few mV below vss, as a logic output can undershoot, is a valid low level
+[[case]]
+name = "sequence_low_below_vss"
+deck = "benches/blocks/ctrl.sp"
+stop_ns = 3000
+[case.signals]
+"xdut.run" = [-0.004, [500.9, 1], [1093.6, -0.004], [1540.9, 1], [2171.7, -0.004], [2660.9, 1]]
+[case.expect]
+enable_delay_ns = [143.9, 0.05]
+enable_edges = [2, 0]
+disable_delay_ns = [0.6, 0.05]
+disable_edges = [0, 0]
+rail_drop_delay_ns = [0.7, 0.05]
+rail_drop_edges = [0, 0]
+rail_back_delay_ns = [107.9, 0.05]
+rail_back_edges = [2, 0]
+wrong_levels = [0, 0]

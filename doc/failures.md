@@ -24,25 +24,40 @@ The tests of the load and no-load measurements showed that no figure was ever pr
 At ff_hot and 0.9 V, the start-up run of `signoff run signoff/fibtripler.toml` stopped at 2.94 us on "timestep too small", and the start-up testbench still printed t90_us = 0. Every check of a burst was written as "fail if", and a check whose measure had failed could not be evaluated, so nothing was marked failed. The load and no-load testbenches printed their window figures from such a run too. The start-up measurement now counts a burst only when every check has positively passed, starts every measure from a value that fails its check, and prints nothing when the run ended before its stop time; the load and no-load testbenches print nothing from a run that ended early. Test cases cut runs short with ngspice's `stop when`, and the cases that expect no figure now hold whatever the exit code, which showed that three older start-up cases had passed only because the run also reported an error.
 
 ## Timestep too small at CLK edges
-In the sign-off run (`signoff run signoff/fibtripler.toml`, schematic), 7 of the 26 runs stopped on "timestep too small" with a step of 2.5e-22 s, each during or shortly after a CLK edge:
-
-| Testbench | Corner and conditions | Stopped at | Node |
-|---|---|---|---|
-| load | ff, 1.0 V, -20 C (vout_loaded) | 3.94 us, 0.7 ns into a rising CLK edge | clk |
-| load | ff_hot, 1.1 V, 85 C (ripple) | 1.95 us, 9 ns after a rising CLK edge | bypass |
-| startup | ff_hot, 0.9 V | 2.94 us, 0.7 ns into a falling CLK edge | inner node of a counter flip-flop of fib3x_ctrl |
-| startup | ss_cold, 0.9 V, mismatch sample 1 | 8.14 us, 3 ns after a falling CLK edge | clk |
-| stress | tt, 1.1 V | 15.94 us, 0.7 ns into a rising CLK edge | clk |
-| stress | ss_cold, 1.1 V | 3.19 us, 14 ns after a falling CLK edge | clk |
-| stress | ff_hot, 1.1 V | 17.58 us, 0.7 ns into a falling CLK edge | inner node of a counter flip-flop of fib3x_ctrl |
-
-The ff load deck, rerun with its output starting at 3.9 us so that ngspice took other time points, ran through 3.95 us, so the circuit was not stuck: whether a run stops depends on the time points that ngspice takes. Which device's equations fail to converge has not been found. The ss_cold stress deck, rerun unchanged outside the sign-off run, stopped at the same 3.19414 us on the same node, so a stop repeats. Not fixed yet; the rows these runs serve are on the pending list. A fix must hold at every corner, so it waits for a whole run. reltol = 1e-4, which the kit notes name, doubled the CPU time of the load deck at tt (238 s to 472 s of user time for 0.8 us, run beside the sign-off run), which would take a whole sign-off run past eight hours on eight cores, so it is not taken in this cut. Two variants of the ss_cold stress deck, cut to 4.2 us, both ran past 3.19 us: reltol = 1e-4 with 1.5 times the CPU time per simulated microsecond (384 s against 254 s), and trtol = 1 in place of 7 with 1.3 times (329 s). Since other time points alone also ran past a stop, one pass shows little, and the fix will be chosen on a whole run. A longer maximum step makes the stops frequent, which gives a quick test: the load deck of the sign-off run at tt with a 1 ns step stopped at 0.16 us, and with 0.5 ns at 0.83 us, each at a node of fib3x_ctrl (schematic, 2026-12-23). With that 1 ns step, gmin = 1e-10, itl4 = 100, rshunt = 1e9 and the trapezoidal method still stopped within 0.2 us; cshunt = 1e-16 and 1e-15 (a capacitor from every node to ground) stopped later, at 0.42 us and 0.88 us; vntol = 1e-4 with a 0.5 ns step, and with abstol = 1e-10 at 0.5 ns or 1 ns (also on the start-up deck), stopped within 1.2 us. cshunt = 1e-14 ran through but moved the circuit: after 24 periods VOUT stood at 2.44 V and falling, against 2.72 V, and even 1e-15 lowered it by 13 mV, so no cshunt is taken. In the 1 ns run, at 0.16 us, the saved nodes of the logic sat within a few microvolts of their rails when the step collapsed, with no edge under way, so the stop is a failure of the solver to converge at any step rather than a fast edge.
+In the sign-off run of the first circuit, 7 of 26 runs stopped on "timestep too small", each during or shortly after a CLK edge, five of them naming a node of the logic (clk, bypass, or an inner node of a counter flip-flop) and none traced to a device. The first circuit had ten flip-flops and a counter decode of 530 transistors, and slow read-back edges at mid-rail into the phase generator's gates. The rebuilt circuit has two flip-flops, a phase generator of 84 transistors and read-back edges driven by switched pull-ups and inverters. No run of the rebuilt circuit has stopped this way: not the 26 runs of the sign-off on 2026-12-24, nor about 60 single runs at tt, ss_cold and ff_hot made while it was designed. No solver setting was changed for this.
 
 ## Start-up deadlock on the S4 read-back under mismatch
-In `signoff run signoff/fibtripler.toml`, the start-up testbench at ss_cold and 0.9 V with mismatch sample 3 ended both bursts with VOUT at 0.900 V, the bypass level, and printed no figure, since each burst must end above 2.75 VIN. Its measure against the run's own end would have given 0.28 us. Rerunning the same deck for 2.5 us with every node saved (schematic) showed the cause. The first pump cycles were cut short, and C1 was left at -0.3 V. From 1.12 us phase B was requested, and S4's gate was at VSS. S4's source t1 stood at only 0.59 V (VIN plus C1's -0.3 V), so S4 and its replica were both below threshold. The replica never beat its 1 uA sink, so the S4 read-back never reported on, the phase generator waited for it for good, and no pclk edge came to release the bypass. The read-back then measured C1's charge, not the state of S4's gate drive. Samples 2 and 8 also ended their first burst at 0.900 V and came up on the restart; they have not been traced. Not fixed yet; startup_mismatch is on the pending list. The fix has to let a phase complete once a top switch's gate has been driven, even where the switch has too little source voltage to conduct. One way is to report on from the gate level and keep the replica for the off report, which is the report that R2 needs.
+In the first circuit, mismatch sample 3 at ss_cold and 0.9 V ended both bursts at 0.900 V. Cut-short first cycles left C1 at -0.3 V, so neither S4 nor its replica conducted with the gate at VSS, the on report never came, and the phase generator waited for good. The on reports are now taken from the switch gates having reached their on level (ona, onb), and the replicas serve only the off reports. Every mismatch sample at ss_cold now comes up (doc/benches.md).
 
 ## Loaded start-up collapses after the bypass release
-In the sign-off run, the loaded start-up testbench (startup_loaded, ss_cold, 0.9 V, 50 uA from enable) ended both bursts with VOUT at 0.27 V and 0.28 V, below VIN, and printed no figure. A rerun of the same deck for 3 us with every node saved (schematic) showed how it began. With the bypass on, the load held VOUT at 0.815 V. Phase A was requested at 0.66 us. On that rail S7's gate took 0.6 us to fall, and S7's replica, with about 0.8 V of source-gate voltage, took another 1.4 us to beat its 1 uA sink, so the first phase A lasted 2.0 us against a 40 ns half period. The bypass timer counts completed pump cycles, and cycles this slow cannot carry 50 uA. The 3 us rerun did not reach the release, but the bypass must have been released, since with it on VOUT held 0.815 V, and the run ended at 0.27 V. Counting pump cycles is therefore not the evidence that the second review asked for. Not fixed yet; startup_loaded is on the pending list. The fix has to release the bypass only once VOUT stands above VIN under load, for example on a comparison of VOUT with VIN. The slow read-back at a low rail is the same weakness as the start-up deadlock above.
+In the first circuit, the loaded start-up (ss_cold, 0.9 V, 50 uA from enable) ended at 0.27 V. The bypass was released after 8 pump cycles, which the slow read-back at a 0.8 V rail stretched to microseconds, before the cell could carry the load. The bypass is now held by a comparator of VOUT with VIN and released only once VOUT stands above VIN. With the first comparator circuit the loaded start-up then stalled instead, at ss_cold and at ff_hot, with VOUT held at 0.87 V and 0.90 V by SB for the whole burst (below).
+
+## Loaded start-up held at VIN
+With the comparator bypass, startup_loaded ended both bursts at 0.870 V (ss_cold) and 0.8995 V (ff_hot). With VOUT held near VIN by SB and the load, C2 emptied into VOUT in every phase A, t2 fell to VOUT, and S2 and S4 kept only about VIN of gate drive, so C1 and C2 never gained the charge that would have raised the drive. The pump delivered about the load current and no more, and the comparator, which needs VOUT a few mV above VIN, never released SB. In the next cut the level-shifter latch reset was widened from 0.5 um to 2 um (it let a latch come up a third set while the reset was held), the rail detector's node was held to VIN by 10 fF (it rose for 30 ns during the VIN ramp), and the phase generator's stacks were reordered, and both corners came up: ff_hot in 2.9 us, ss_cold in 7.1 us. Which of these changes freed the stall was not isolated. The ss_cold burst is the slowest of the project, and the testbench runs burst 1 for 15 us so that it can settle.
 
 ## Sign-off longer than continuous integration allows
-The whole `.ci/run` on a clean clone took 2 h 50 min on eight cores (2026-12-23), and continuous integration stops at 2 hours, so that submission did not land. The runs of the sign-off took about 21 core-hours, 14.8 of them in the 11 start-up runs, each up to 113 min. The cause is the cost of a whole-circuit transient on transistors: about 230 s of CPU per simulated microsecond at a 0.2 ns maximum step, 90% of it in evaluating the device models, with fib3x_ctrl holding 530 of the about 840 MOS transistors (doc/benches.md, "Budget of continuous integration"). A longer maximum step stopped on "timestep too small" within 1 us. The start-up testbench, two bursts of 12 us at 11 runs, cannot fit 2 hours at this cost whatever else is cut. Fix taken: signoff/fibtripler.toml leaves the start-up testbench out, its rows startup and startup_mismatch stay pending with the figures of the whole run, and benches/startup.toml runs it by hand. Not fixed: bringing it back needs cheaper runs, for example logic with fewer transistors (a counter that needs no decode of seven bits) and a start-up testbench that ends each burst once it has settled.
+The whole `.ci/run` of the first circuit took 2 h 50 min on eight cores (2026-12-23), and the start-up testbench had to leave continuous integration. A whole-circuit transient cost about 230 s of CPU per simulated microsecond, 90 % of it in evaluating the models of about 840 transistors. The rebuilt circuit has 268 transistors (doc/design.md), runs at about 30 s of CPU per simulated microsecond at reltol 1e-3, and every testbench ends soon after its figure is known. The whole sign-off, with the start-up testbench back, now takes about 20 minutes on eight cores and about 2.1 core-hours (doc/benches.md).
+
+## C1 left uncharged in the first cycles
+With S2's gate driven from VOUT, mismatch sample 3 at ss_cold and 0.9 V stayed at 0.91 V for 8 us. While VOUT stands near VIN, S2 has only VOUT - t1 of gate drive, so C1 reached 0.05 V in each 40 ns phase A and the cell never pumped. S2's gate buffer is now supplied from t2, which stands at about 2 VIN in phase A even while VOUT is near VIN. The same sample then reached 90 % in 3.8 us. A start-up PMOS beside S2, as the first circuit had, would have conducted C1's charge back into VIN in phase B while its gate stood at VOUT below t1.
+
+## Phase latch with an edge window
+To stretch the first phases of a start-up, the phase latch was made to change only in a 2.5 ns window after each clock edge, so that a phase whose switches reported on late would run to the next edge of the same sense. At ss_cold with a 1 ns window the latch did not flip at all and the converter stopped in phase B. With a 2.5 ns window it ran, but start-up became slower (tt 4.55 us against 2.79 us, ss_cold 8.4 us against 3.9 us), because the longer phases did not move more charge while S2 and S4 had little gate drive. The level-sensitive latch was restored.
+
+## S4's well switched to the higher of t1 and t2
+In the first phase B of a start-up, b1 lifts t1 to about 2 VIN while C2 is still empty, so S4's source junction into its well on t2 is forward-biased by up to 1.15 V at 1.1 V until S4 turns on (stress testbench, tt). A well switch of two cross-coupled HV PMOS devices put S4's well on the higher of t1 and t2. With S4's last buffer stage still on t2, S4 could not be turned off while t1 stood above t2, and the overlap bench at tt stayed at 1.00 V. With that stage on the switched well, start-up at ff_hot and 0.9 V stalled at VIN and the efficiency at tt fell from 64.0 % to 60.2 %. The well was returned to t2. The forward bias remains in the first cycles and is listed in the design review.
+
+## LV stack nodes kicked below VSS
+The first stress runs of the rebuilt circuit gave lv_max_v up to 1.48 V at 1.1 V against 1.32 V. In the phase generator, an input falling while the devices below it were already off kicked the floating inner node of an NMOS stack to -0.3 to -0.4 V, and the device above then held VIN plus that. The worst case was the phase latch on a park, where ona fell after run. The pass nodes za and zb, driven by HV devices, were also kicked above VIN into LV gates. The inputs of every stack are now ordered so that the inputs still on while the output is high sit nearest the output and charge the inner nodes (doc/design.md), and the pass nodes are read by HV inverters.
+
+## Flip-flop reset while CLK is low
+On a park with CLK low, the asynchronous reset of the kit's sg13g2_dfrbpq_1 put 1.42 V (ff_hot) to 1.54 V across an inner device of the run flip-flop at 1.1 V (block deck at reltol 1e-5, and the stress testbench). The synchroniser's flip-flops now have their reset tied off, clear on the next clock edge, and EN low or the rail reset parks the converter at once through an AND gate on run.
+
+## Integrator overshoot in the stress testbench
+At reltol 1e-3 the gear integrator overshot the dip of a floating node inside a flip-flop by about 60 mV, and at 1e-4 by about 20 mV, against a value that no longer moved between reltol 1e-5 and a 10 ps step (block deck of fib3x_ctrl, ss_cold, 1.1 V). The stress testbench, which reports a peak over every edge, runs at reltol 1e-5. The other testbenches, which report means, stay at 1e-3.
+
+## Rail detector and replica nodes below VSS
+During a 10 ns VIN ramp, VOUT's rise through SB pulled the rail detector's node to -0.33 V through the gate of its HV NMOS, putting 1.41 V across the LV pull-up and briefly reporting a rail. The node now has 10 fF to VIN, and the stress testbench ramps VIN in 100 ns like the other testbenches. The fast fall of S7's gate pulled the replica drain y7 to -0.3 V, putting 3.54 V across the replica. y7 and y4 now have 3.4 fF to VSS.
+
+## Load testbenches unsettled at ss_cold
+Started at VOUT = 2.72 VIN and with both flying capacitors at their ideal charge, the load runs at ss_cold and at ss, 85 C still moved by more than the settle limit after 32 periods, because the flying capacitors' charge relaxes more slowly than VOUT. The running state now starts VOUT at 3 VIN less 0.29 V (0.07 V unloaded) and the tops of C1 and C2 slightly below 2 VIN, as measured at the end of phase B in 90-period runs at three corners, and the load runs take 44 periods.
