@@ -1,7 +1,7 @@
 Design review of fib3x
 ======================
 
-The plan was reviewed before design work, and a second review of the plan added three cases. Each finding below gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs, named by the command that made them. "The sign-off run" is one whole ``signoff run signoff/fibtripler.toml`` on the schematic, started by ``.ci/run`` on a clean clone on 2026-12-23. It ran the testbenches as they are now, except that the start-up measurement of that time still printed t90_us = 0 from a run that stopped early, which it no longer does (doc/failures.md).
+The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), and the revised plan was reviewed again (R8 to R11). C1 to C3 and N1 to N5 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone (doc/benches.md names its date and commit). Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
 
 Findings
 --------
@@ -18,120 +18,135 @@ Findings
    * - R1
      - ss_cold, 0.9 V, first cycles with VOUT = VIN: a level-shifter load that must lose at 2.65 V is about a hundred times too weak to win a rising edge at 0.9 V, so no phase completes.
      - high
-     - The level shifter is a latch set and reset by two NMOS pull-downs, each cut off by the latch once it has flipped, so no pull-up is ever fought. The phase generator is self-timed, and SB's gate is a pulled-down node.
-     - ``benches/blocks/ls.sp`` into the S7 buffer chain and gate (exists, figures below), then the startup and startup_mismatch rows (exist). The level shifter flips at VOUT = VIN = 0.9 V, but the whole converter still stalls at the first enable in 3 of 8 mismatch samples at ss_cold and 0.9 V; sample 3 was traced to the S4 read-back (doc/failures.md). Still open, listed as pending.
+     - A latch set and reset by two NMOS pull-downs, each cut off by the latch once it has flipped, so no pull-up is ever fought. The phase generator is self-timed.
+     - ``benches/blocks/ls.sp`` at ss_cold: the S7 gate turns on 18.5 ns and off 23.5 ns after the input edge with VOUT = VIN = 0.9 V, and 2.3 to 2.7 ns over 8 mismatch samples at 2.65 V. startup_mismatch: all 8 samples at ss_cold and 0.9 V come up in both bursts (sign-off run). Closed.
    * - R2
      - ff_hot, 1.1 V: a read-back from VIN reports S4 and S7 off while they conduct, so a bottom plate moves under a conducting top switch.
      - high
-     - Each PMOS top switch is read by a replica sharing its source and gate, sensed through an HV NMOS. Only the S2 NMOS keeps an HV inverter on VIN.
-     - ``benches/blocks/overlap.sp`` at ff_hot (no load) and tt (50 uA), exists, figures below; stress_lv at ff_hot.
+     - Replica read-back against a switched sink, passed down by an HV NMOS (R8).
+     - ``benches/blocks/overlap.sp``: at every bottom-gate edge S4 and S7 are at least 0.6 V short of conduction (source-gate voltage 0.02 to 0.05 V) at ss_cold, tt (50 uA) and ff_hot, b1 and b2 stay within 35 mV of the rails, and S7 returns at most 0.007 pC a cycle. stress_lv (sign-off run). Closed.
    * - R3
      - The bypass empties COUT while EN is low and for 8 cycles after, so a load or no-load run that starts from a precharge is a start-up.
      - high
-     - The load and no-load testbenches start in the running state (EN high, the flip-flops set by .ic past the bypass release, the capacitors and switch gates set to their running levels) and measure once the period mean has settled.
-     - load and noload print the window's starting VOUT and its period-mean slope (exist). At tt, 1.0 V, 27 C: the load window starts at 2.7227 V and its period mean moves 0.10 mV/us; the no-load window starts at 2.9075 V and moves 0.072 mV/us. Both start within 6 mV of their window means, so neither run is a start-up.
+     - The load and no-load testbenches start in the running state, and SB is no longer forced on while VOUT stands above VIN (R9).
+     - load and noload print the window's starting VOUT and its slope; every load run settles within 44 periods (sign-off run). Closed.
    * - R4
      - ss and 85 C, 1.0 V, 50 uA: the current drawn from VOUT by the core and the dead time were left out of the VOUT budget.
      - medium
-     - The budget carries IAUX and sum(Ron/D).
-     - The load testbench prints iaux_ua beside vout_v at every run (exists). The model with its IAUX term is not built yet.
+     - The load testbench prints iaux_ua beside vout_v. The core now draws 9.4 uA from VOUT at tt (21.3 uA in the first circuit).
+     - load at every corner (sign-off run): the lowest VOUT is 2.690 V at ss, 85 C, against the 2.65 V budget and the 2.6 V limit. The model with its IAUX term is not built yet.
    * - R5
      - tt, 1.0 V, 50 uA: the overhead table left out the top-plate loss and booked VOUT-side charge at 1.1 times.
      - medium
-     - The table counts the top- and bottom-plate lines and refers VOUT-side current at three times.
-     - The no-load current against the model's loss terms needs the model and the extracted core, neither built yet.
+     - The table counts top- and bottom-plate loss and refers VOUT-side current at three times.
+     - noload_current is 67.6 uA at tt. Checking it against the model's loss terms needs the model, not built yet. Open.
    * - R6
      - The CPU time of the testbenches exceeds the plan's budget.
      - medium
-     - Running-state start, a 25 us start-up run, at most ten flip-flops, and a table of measured times.
-     - doc/benches.md holds the time of each testbench on one core at the typical corner, and the time of the whole sign-off run (exists). The finding holds: a load run takes 24 min against the plan's 3, a start-up run 106 min against 6, and the whole sign-off run 2 h 50 min on eight cores against the plan's 17 minutes, past the 2 hours of continuous integration. The sign-off configuration now leaves the start-up testbench out (benches/startup.toml runs it by hand), so startup and startup_mismatch stand pending with the figures of the whole run. Open, listed.
+     - See D7 and R11.
+     - doc/benches.md. Closed.
    * - R7
      - ff_hot, 1.1 V, EN falls in steady state: SB pulls VOUT to VIN while t2 holds about 3 VIN.
      - high
-     - None yet in the circuit. The stress testbench parks the converter for 1 us and enables it again.
-     - The stress testbench prints hv_fwd_max_v and lv_fwd_max_v, the largest forward bias of any bulk junction, beside hv_max_v and lv_max_v (exists). In the sign-off run all three stress runs stopped on "timestep too small" before their end (tt at 15.94 us, ss_cold at 3.19 us, ff_hot at 17.58 us), so there is no figure yet. Open, listed.
+     - SB is never forced on while VOUT stands above VIN (R9), so a park leaves VOUT, t1 and t2 where they are.
+     - stress parks for 1 us and enables again at every corner. In the tt run VOUT moved by 2 mV over the park, and no well junction was forward-biased by more than 0.26 V while parked. Closed.
    * - C1
      - A start-up row measured against the end of the run passes a converter that deadlocks at VIN or stalls at 2 V.
      - high
-     - Each burst must end settled and above a floor (2.75 VIN unloaded, 2.5 VIN at 50 uA), or the testbench prints no figure and the row fails.
-     - startup and startup_loaded (exist). The sign-off run shows the case: at ss_cold and 0.9 V, mismatch samples 2, 3 and 8 ended their first burst at 0.900 V, which a measure against the run's end would have passed with 0.27 to 0.28 us. Each printed no figure, and startup_mismatch is pending. Fixed in the measurement; the stall itself is R1's.
+     - Each burst must end settled and above a floor (2.75 VIN unloaded, 2.5 VIN at 50 uA) with the S7 gate falling in each of its last 8 periods, or no figure is printed.
+     - startup and startup_loaded; the measurement tests cover a stuck S7 gate and a stall. Closed.
    * - C2
-     - ss_cold, 0.9 V, 50 uA at enable: a bypass released by a CLK count before the cell has pumped lets the load pull VOUT below VIN, and the level shifters lose their rail.
+     - ss_cold, 0.9 V, 50 uA at enable: a bypass released on a count before the cell has pumped lets the load pull VOUT below VIN.
      - high
-     - The bypass timer counts completed pump cycles (one pclk edge from the phase generator each), not CLK edges, so a stretched start-up keeps the bypass on longer. Not enough, as the run shows: the release has still to wait for VOUT to stand above VIN.
-     - startup_loaded, a project row at ss_cold and 0.9 V (exists). The case holds: in the sign-off run VOUT ended both bursts at 0.27 V and 0.28 V. At a rail of 0.815 V the read-back is so slow that 8 pump cycles took microseconds, and the bypass was released before the cell could carry the load (doc/failures.md). Still open, listed.
+     - The comparator bypass (D6).
+     - startup_loaded (D6). Closed.
    * - C3
-     - ss_cold, 0.9 V, restart after a burst: charge left on C2 can hold S4's replica on, so the phase generator waits at the next enable.
+     - ss_cold, 0.9 V, restart after a park: charge left on C2 can hold S4's replica on, so the phase generator waits at the next enable.
      - medium
-     - None needed so far.
-     - The startup testbench parks for 1 us and enables again, and reports the slower t90 (exists). In the sign-off run, every restart of a run that reached its end came up, except in sample 3, which stalled in both bursts (R1), and each came up faster than its first burst: 2.79 us against 2.91 us at tt, 3.68 us against 4.92 us at ss_cold, and 3.67 to 3.75 us in the mismatch samples that ran through. Samples 2 and 8, whose first burst stalled, came up in 4.07 and 4.00 us on the restart. No run showed C2's leftover charge stalling a restart.
-
-Block results
--------------
-
-R1, level shifter into the S7 buffer chain and the 40 um S7 gate, ``python3 scripts/blocksim.py benches/blocks/ls.sp --corner ss_cold --param vh=VOUT`` (schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - S7 on delay
-     - S7 off delay
-     - Gate swing
-   * - ss_cold, VIN = VOUT = 0.9 V
-     - 27.3 ns
-     - 38.8 ns
-     - 0 V to 0.9 V
-   * - ss_cold, VIN = VOUT = 0.9 V, mismatch seeds 1 to 4
-     - 26.2 to 28.8 ns
-     - 38.0 to 40.3 ns
-     - 0 V to 0.9 V
-   * - ss_cold, VIN 0.9 V, VOUT 2.65 V
-     - 2.67 ns
-     - 3.14 ns
-     - 0 V to 2.65 V
-   * - ss_cold, VIN 0.9 V, VOUT 2.65 V, mismatch seeds 1 to 8
-     - 2.51 to 2.88 ns
-     - 3.06 to 3.21 ns
-     - 0 V to 2.65 V
-   * - tt, VIN 1.0 V, VOUT 3.0 V
-     - 1.68 ns
-     - 2.06 ns
-     - 0 V to 3.0 V
-
-``benches/blocks/ls_powerup.sp`` ramps VOUT from zero to 0.9 V over 1 us with the input held (ss_cold, ``--param vh=0.9 --param level=L``). Before the power-up capacitors were added both latch nodes stayed near 0.45 V (doc/failures.md). Now, 0.9 us after the ramp, q is 0.8 uV with the input low and 0.9000 V with it high, and the S7 gate is at 0.9 V and 7 pV.
-
-R2, power stage with the phase generator and the logic replaced by sources, worst value over the last 24 pump cycles of a 6 us run, ``python3 scripts/blocksim.py benches/blocks/overlap.sp --corner CORNER --param iout=I`` (schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ff_hot, 1.1 V, no load
-     - tt, 1.0 V, 50 uA
-   * - S2 NMOS gate-source voltage at a b1 gate edge
-     - -1.08 V
-     - -0.96 V
-   * - S2 PMOS source-gate voltage at a b1 gate edge
-     - -0.98 V
-     - -0.76 V
-   * - S4 source-gate voltage at a b1 gate edge
-     - 0.012 V
-     - 0.035 V
-   * - S4 source-gate voltage at a b2 gate edge
-     - 0.043 V
-     - 0.057 V
-   * - S7 source-gate voltage at a b2 gate edge
-     - 0.041 V
-     - 0.057 V
-   * - b1 range
-     - -0.029 V to 1.151 V
-     - -0.029 V to 1.047 V
-   * - b2 range
-     - -0.035 V to 1.148 V
-     - -0.030 V to 1.044 V
-   * - reverse charge through S7 per cycle
-     - 1e-5 pC
-     - 5e-8 pC
-
-Every top switch is at least 0.4 V short of its threshold when a bottom-plate gate moves, and the bottom plates stay within 51 mV of the rails, so the break-before-make order holds at both corners.
+     - None needed. The on report no longer rests on a replica (D5).
+     - startup and startup_loaded park for 1 us and enable again, and the second burst must show the S7 gate falling in each of its last 8 periods. Every run of the sign-off run passes. Closed.
+   * - D1
+     - tt, 1.0 V, 50 uA: 56.2 % left 1.2 points of margin, which extraction would take.
+     - high
+     - The plan's wire loads are in the schematic (0.3 pF on t1 and t2, 10 fF on each switch gate), and the switches were resized (D2).
+     - efficiency 63.9 % at tt with the wire loads (sign-off run), against the 60 % aim. Closed on the schematic; the extracted core is not built yet.
+   * - D2
+     - tt, 1.0 V, 50 uA: the top switches and buffers were sized for on-resistance alone, and the gate drive cost about 56 uW at VOUT.
+     - high
+     - S4 from 56 to 24 um, S7 from 40 to 20 um, S2 from 24 to 16 um, buffers scaled with them, S2's start-up PMOS and the bypass level shifter removed.
+     - iaux_ua 9.4 uA at tt, and VOUT 2.690 V at the worst corner (sign-off run). Closed.
+   * - D3
+     - tt: the level shifters' power-up capacitors cost 1.2 uA from VOUT and slowed the S7 gate at 0.9 V.
+     - medium
+     - A 2 um HV NMOS on each latch's q, driven by the rail reset, in place of the capacitors.
+     - ``benches/blocks/ls_powerup.sp``: q comes up at 0.7 uV with the input low at ss_cold and ff_hot. With the input held high against the reset, which the phase generator never does while the reset is held, q came up at 0.37 V at ff_hot with the first 0.5 um device, and the device was widened. Closed.
+   * - D4
+     - ss_cold, 0.9 V: the off report came 22 ns after S7's gate edge (11 ns at tt), and S4 was on for about 30 % of the period.
+     - high
+     - Replica read against a sink that the off request switches on (R8).
+     - ``benches/blocks/overlap.sp``: phase-A off report 6.0 ns after ta falls at ss_cold, 3.5 ns at tt and 2.9 ns at ff_hot; phase B 5.0, 3.1 and 2.6 ns (first cut of the read-back, before the HV inverters on the pass nodes). Closed.
+   * - D5
+     - ss_cold, 0.9 V, mismatch sample 3: C1 left at -0.3 V, S4 and its replica could not conduct, and the on report never came.
+     - high
+     - The on report is taken from the switch gate having reached its on level.
+     - startup_mismatch, all 8 samples (sign-off run). Closed.
+   * - D6
+     - ss_cold, 0.9 V, 50 uA at enable: the bypass released by a count let VOUT fall to 0.27 V.
+     - high
+     - A comparator of VOUT with VIN holds SB on until VOUT passes VIN and turns it on again whenever VOUT falls below. SB is 100 um.
+     - ``benches/blocks/bypass.sp``: the decision lies 8.7 mV (rising) and 2.2 mV (falling) above VIN at ss_cold, 6.1 and 2.2 mV at tt, 4.3 and 1.8 mV at ff_hot, with no extra crossing under a 4 to 6 mV ripple; SB drops 29.5 mV at 50 uA at ss_cold (0.5 mV inside the 30 mV aim). startup_loaded (sign-off run). Closed on the schematic; the SB drop has little margin for extraction.
+   * - D7
+     - The whole sign-off took 2 h 50 min on eight cores; the logic took 70 % of every run.
+     - high
+     - 282 transistors in place of 836, two flip-flops, a phase generator of LV gates, and testbenches that end once their figure is known.
+     - doc/benches.md: about 30 s of CPU per simulated microsecond, the sign-off run within the time recorded there. Closed.
+   * - D8
+     - 7 of 26 sign-off runs stopped on "timestep too small" during read-back edges.
+     - high
+     - Clean read-back edges (switched pull-ups, HV inverters), the smaller logic. No solver setting was changed for it.
+     - No run of the sign-off run stopped early. Closed.
+   * - R8
+     - A read-back cascode with its gate on VIN never reports conduction.
+     - high
+     - The replica's drain is read against its sink in the VOUT domain and drives the gate of an HV NMOS that swings from 0 to VOUT; the sink is on only while the off request is present.
+     - ``benches/blocks/overlap.sp`` (D4, R2). Closed.
+   * - R9
+     - ff_hot, 1.1 V, EN falls: a wide SB forced on at 3 VIN returns COUT's charge to VIN at tens of mA.
+     - high
+     - SB follows the comparator only; the rail reset pulls its gate low only while VOUT has no rail.
+     - stress at every corner (R7). Closed.
+   * - R10
+     - ss_cold, VIN ramps with EN already high: nothing resets the logic and the latches.
+     - high
+     - A rail detector on VOUT resets the logic and the latches and holds SB on until VOUT has a rail, whatever EN does.
+     - startup_loaded powers up with EN following VIN, at ss_cold and ff_hot, with 50 uA (sign-off run). Closed.
+   * - R11
+     - Four flip-flops alone leave a run at 70 to 115 s per simulated microsecond.
+     - high
+     - 282 transistors in all (doc/design.md).
+     - doc/benches.md. Closed.
+   * - N1
+     - ss_cold, 0.9 V, mismatch sample 3, with S2's gate driven from VOUT: C1 reached 0.05 V a cycle and VOUT stayed at 0.91 V for 8 us.
+     - high
+     - S2's gate buffer is supplied from t2, which stands near 2 VIN in phase A while VOUT is near VIN.
+     - startup_mismatch (sign-off run). Closed.
+   * - N2
+     - 1.1 V, stress testbench: inner nodes of the phase generator's NMOS stacks kicked to -0.4 V, and the pass nodes kicked above VIN, gave lv_max_v up to 1.48 V.
+     - high
+     - Stack inputs ordered so that inner nodes are charged from the output before a late edge, run removed from the phase latch's stack, HV inverters on the pass nodes.
+     - stress_lv at every corner (sign-off run).
+   * - N3
+     - 1.1 V, park with CLK low: the kit's flip-flop, reset asynchronously, put 1.42 to 1.54 V across an inner device.
+     - high
+     - The flip-flops' resets are tied off; they clear on the next clock edge, and EN low or the rail reset parks through an AND gate on run at once.
+     - stress_lv (sign-off run); ``benches/blocks/ctrl.sp`` shows run falling 0.4 to 1.2 ns after EN or the rail with no clock edge. Closed.
+   * - N4
+     - 1.1 V, first cycles of a start-up: b1 lifts t1 to about 2 VIN while C2 is empty, and S4's source junction into its well on t2 is forward-biased by up to 1.16 V until S4 turns on.
+     - medium
+     - None yet. A well switch on the higher of t1 and t2 stalled start-up and cost 4 points of efficiency (doc/failures.md). The junction conducts into C2 and, through the vertical PNP, into the substrate for a few cycles only.
+     - stress prints the largest forward bias per well (sign-off run). Open.
+   * - N5
+     - SB drops 29.5 mV at 50 uA at ss_cold, against the 30 mV aim.
+     - low
+     - None yet; a wider SB costs area and leakage only.
+     - ``benches/blocks/bypass.sp``. Open until the extracted core shows its drop.

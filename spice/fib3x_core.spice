@@ -69,8 +69,11 @@ xib pb zbn vin vss fib3x_invhv wn=0.5u wp=1u
 xib2 zbn zb vin vss fib3x_invlv wn=0.3u wp=0.6u
 
 * on reports, from the gate reaching its on level
-xoa g7 ona vin vss fib3x_invhv wn=0.5u wp=0.5u
-xob g4 onb vin vss fib3x_invhv wn=0.5u wp=0.5u
+* the 3 V gate edge kicks each report through its inverter, so 10 fF holds it inside vin
+xoa g7 ona vin vss fib3x_invhv wn=0.5u wp=1u
+xob g4 onb vin vss fib3x_invhv wn=0.5u wp=1u
+xcoa ona vss cap_cmim w=2.6u l=2.6u
+xcob onb vss cap_cmim w=2.6u l=2.6u
 
 * bypass, on only while vout is below vin
 * a common-gate comparator: m2 beats its sink once vout passes vin

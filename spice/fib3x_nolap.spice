@@ -1,9 +1,9 @@
 .subckt fib3x_nolap clk run za zan zb zbn ona onb g1 g3 g5 g6 d1 d3 d5 d6 ta tan tb tbn vdd vss
 
-* the inputs of every nmos stack are ordered so that those still on while the output stands
-* high sit nearest the output and charge the inner nodes, and the input that falls first sits
-* at the bottom; a late falling edge then cannot kick a floating inner node below vss and put
-* more than vin across the device above it
+* the inputs of every stack are ordered so that those still on while the output holds its
+* level sit nearest the output and tie the inner nodes to it, and the input that turns off
+* first sits next to the rail; a late edge then cannot kick a floating inner node past the
+* rail and put more than vin across the device beside the output
 
 * phase latch, forced to phase a while parked
 * it follows clk only once the present phase reports its top switch on, so a phase
@@ -12,7 +12,7 @@ xclkn clk clkn vdd vss fib3x_gate_inv
 xrunn run runn vdd vss fib3x_gate_inv
 * run needs no device here, because ona is low whenever the phase is forced while parked
 xph phn ona clkn ph vdd vss fib3x_gate_aoi21
-xphn ph onb clk runn phn vdd vss fib3x_gate_aoi211
+xphn runn onb clk ph phn vdd vss fib3x_gate_aoi211
 
 * bottom-gate levels
 xg1n g1 g1n vdd vss fib3x_gate_inv
@@ -109,19 +109,20 @@ xpe y e p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xnb y b m1 vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 xnc m1 c vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xcm m1 vss cap_cmim w=1.5u l=1.5u      $ 3.4 fF, so a falling c cannot kick m1 far below vss while b is off
 xpa p a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xpb y b p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xpc y c p vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 .ends fib3x_gate_aoi21
 
-* y = !(a + b c + d)
+* y = !(a + b c + d), with the pull-ups of a and d above the pair of b and c
 .subckt fib3x_gate_aoi211 a b c d y vdd vss
 xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xnb y b m1 vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 xnc m1 c vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 xnd y d vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xpa p1 a vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
-xpb p2 b p1 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
-xpc p2 c p1 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
-xpd y d p2 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+xpd p2 d p1 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+xpb y b p2 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+xpc y c p2 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
 .ends fib3x_gate_aoi211
