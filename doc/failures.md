@@ -61,3 +61,12 @@ During a 10 ns VIN ramp, VOUT's rise through SB pulled the rail detector's node 
 
 ## Load testbenches unsettled at ss_cold
 Started at VOUT = 2.72 VIN and with both flying capacitors at their ideal charge, the load runs at ss_cold and at ss, 85 C still moved by more than the settle limit after 32 periods, because the flying capacitors' charge relaxes more slowly than VOUT. The running state now starts VOUT at 3 VIN less 0.29 V (0.07 V unloaded) and the tops of C1 and C2 slightly below 2 VIN, as measured at the end of phase B in 90-period runs at three corners, and the load runs take 44 periods.
+
+## Flip-flop inner nodes at ss_cold
+With every device of the project's own circuits within the limit, stress_lv at ss_cold and 1.1 V reads 1.3228 V against 1.32 V, on inner nodes of the kit's sg13g2_dfrbpq_1 in fib3x_ctrl: net3 of the slave stage at the first clock edge after EN falls, and net9 of the master stage when D falls with CLK low (stress testbench, reltol 1e-5). tt reads 1.3039 V and ff_hot 1.2952 V. The attempts so far:
+
+1. The flip-flops' asynchronous reset was tied off and the park moved to an AND gate on run. This took the worst case from 1.54 V (ff_hot, reset while CLK low) to 1.32 V.
+2. The integration was checked: the block deck of fib3x_ctrl gives the same peak, within 1 mV, at reltol 1e-5 with a 0.2 ns and a 10 ps maximum step.
+3. Other storage cells of the kit were tried in the same block deck at ss_cold and 1.1 V, with the park and re-enable of the stress testbench: sg13g2_dfrbpq_2 reached 1.325 V, sg13g2_dfrbp_1 1.322 V, and a flip-flop of sg13g2_dllrq_1 and sg13g2_dlhq_1 latches 1.331 V.
+
+The kit's storage cells leave about 0.2 V of dip on their floating inner nodes, which the 0.22 V between 1.1 V and 1.32 V does not hold at ss and -20 C. stress_lv stays in signoff/pending. A synchroniser of the project's own transistors, whose inner nodes can be ordered as in the phase generator, would take the logic out of the kit's standard cells that the logic flow expects.
