@@ -13,9 +13,10 @@ load-tt: all
 
 # block testbenches of the design review, at the conditions it names
 # every run goes on after a failure, so that each result is kept. a listed miss is a run that
-# is known to fail, and the target fails if it passes. with its input held high at ff_hot, the
-# level shifter's rail reset holds q only at 0.37 V, a third of vout.
-BLOCK_MISSES := ls_powerup_ff_hot_level1
+# is known to fail, and the target fails if it passes. none is listed now: the level shifter's
+# power-up case with its input held high at ff_hot, once a miss, passes since the rail reset
+# NMOS was widened to 2 um.
+BLOCK_MISSES :=
 
 blocks: all
 	@mkdir -p build/blocks && rm -f build/blocks/ctrl-blocks.failed

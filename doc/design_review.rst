@@ -1,7 +1,7 @@
 Design review of fib3x
 ======================
 
-The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), and the revised plan was reviewed again (R8 to R11). C1 to C3 and N1 to N5 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone (doc/benches.md names its date and commit). Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
+The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), and the revised plan was reviewed again (R8 to R11). C1 to C3 and N1 to N5 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone of commit 43d13ac on 2026-12-24. Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
 
 Findings
 --------
@@ -39,7 +39,7 @@ Findings
      - tt, 1.0 V, 50 uA: the overhead table left out the top-plate loss and booked VOUT-side charge at 1.1 times.
      - medium
      - The table counts top- and bottom-plate loss and refers VOUT-side current at three times.
-     - noload_current is 67.6 uA at tt. Checking it against the model's loss terms needs the model, not built yet. Open.
+     - noload_current is 68.2 uA at tt (sign-off run). Checking it against the model's loss terms needs the model, not built yet. Open.
    * - R6
      - The CPU time of the testbenches exceeds the plan's budget.
      - medium
@@ -49,7 +49,7 @@ Findings
      - ff_hot, 1.1 V, EN falls in steady state: SB pulls VOUT to VIN while t2 holds about 3 VIN.
      - high
      - SB is never forced on while VOUT stands above VIN (R9), so a park leaves VOUT, t1 and t2 where they are.
-     - stress parks for 1 us and enables again at every corner. In the tt run VOUT moved by 2 mV over the park, and no well junction was forward-biased by more than 0.26 V while parked. Closed.
+     - stress parks for 1 us and enables again at every corner (sign-off run). Every well's largest forward bias falls in the first cycles of the start-up (0.39 and 0.47 us), and the largest that falls in the park is 0.24 V, on an LV NMOS of the phase generator at ss_cold. stress_hv is met at every corner. Closed.
    * - C1
      - A start-up row measured against the end of the run passes a converter that deadlocks at VIN or stalls at 2 V.
      - high
@@ -79,12 +79,12 @@ Findings
      - tt: the level shifters' power-up capacitors cost 1.2 uA from VOUT and slowed the S7 gate at 0.9 V.
      - medium
      - A 2 um HV NMOS on each latch's q, driven by the rail reset, in place of the capacitors.
-     - ``benches/blocks/ls_powerup.sp``: q comes up at 0.7 uV with the input low at ss_cold and ff_hot. With the input held high against the reset, which the phase generator never does while the reset is held, q came up at 0.37 V at ff_hot with the first 0.5 um device, and the device was widened. Closed.
+     - ``benches/blocks/ls_powerup.sp`` (``make blocks``, schematic): q comes up at 0.24 uV with the input low at ss_cold and ff_hot. With the input held high against the reset, which the phase generator never does while the reset is held, q comes up at 0.011 V at ss_cold and 0.049 V at ff_hot; with the first 0.5 um device it came up at 0.37 V at ff_hot, and the device was widened to 2 um. Closed.
    * - D4
      - ss_cold, 0.9 V: the off report came 22 ns after S7's gate edge (11 ns at tt), and S4 was on for about 30 % of the period.
      - high
      - Replica read against a sink that the off request switches on (R8).
-     - ``benches/blocks/overlap.sp``: phase-A off report 6.0 ns after ta falls at ss_cold, 3.5 ns at tt and 2.9 ns at ff_hot; phase B 5.0, 3.1 and 2.6 ns (first cut of the read-back, before the HV inverters on the pass nodes). Closed.
+     - ``benches/blocks/overlap.sp`` (``make blocks``, schematic, read through the HV inverters on the pass nodes): phase-A off report 10.7 ns after ta falls at ss_cold, 5.4 ns at tt and 4.1 ns at ff_hot; phase B 8.5, 4.5 and 3.5 ns, against 22 ns (ss_cold) for the first circuit. Closed.
    * - D5
      - ss_cold, 0.9 V, mismatch sample 3: C1 left at -0.3 V, S4 and its replica could not conduct, and the on report never came.
      - high
@@ -119,7 +119,7 @@ Findings
      - ss_cold, VIN ramps with EN already high: nothing resets the logic and the latches.
      - high
      - A rail detector on VOUT resets the logic and the latches and holds SB on until VOUT has a rail, whatever EN does.
-     - startup_loaded powers up with EN following VIN, at ss_cold and ff_hot, with 50 uA (sign-off run). Closed.
+     - startup_loaded powers up with EN following VIN, at ss_cold and ff_hot, with 50 uA: 6.85 and 2.91 us (sign-off run). Closed.
    * - R11
      - Four flip-flops alone leave a run at 70 to 115 s per simulated microsecond.
      - high
@@ -134,12 +134,12 @@ Findings
      - 1.1 V, stress testbench: inner nodes of the phase generator's NMOS stacks kicked to -0.4 V, and the pass nodes kicked above VIN, gave lv_max_v up to 1.48 V.
      - high
      - Stack inputs ordered so that inner nodes are charged from the output before a late edge, run removed from the phase latch's stack, HV inverters on the pass nodes.
-     - stress_lv at every corner (sign-off run).
+     - stress_lv (sign-off run): every device of the project's own circuits stays within 1.32 V (1.295 V at ff_hot, the largest); the row still misses at ss_cold on the kit's flip-flop (N3).
    * - N3
      - 1.1 V, park with CLK low: the kit's flip-flop, reset asynchronously, put 1.42 to 1.54 V across an inner device.
      - high
      - The flip-flops' resets are tied off; they clear on the next clock edge, and EN low or the rail reset parks through an AND gate on run at once.
-     - stress_lv (sign-off run); ``benches/blocks/ctrl.sp`` shows run falling 0.4 to 1.2 ns after EN or the rail with no clock edge. Closed.
+     - ``benches/blocks/ctrl.sp`` shows run falling 0.2 to 1.2 ns after EN or the rail with no clock edge. stress_lv (sign-off run): the flip-flops' inner nodes still reach 1.3228 V at ss_cold on data changes, 3 mV past the limit, which no kit storage cell tried has held (doc/failures.md). Open, listed.
    * - N4
      - 1.1 V, first cycles of a start-up: b1 lifts t1 to about 2 VIN while C2 is empty, and S4's source junction into its well on t2 is forward-biased by up to 1.16 V until S4 turns on.
      - medium

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from deckrun import run_deck
+from deckrun import check_case, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "blocks" / "bypass.sp"
@@ -75,11 +75,4 @@ def case_deck(case):
 
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
 def test_measurement(case, tmp_path):
-    returncode, figures, errors = run_deck(case_deck(case), tmp_path)
-    if case.get("fails"):
-        assert returncode != 0, f"case passed with {figures}"
-        return
-    assert returncode == 0, errors
-    for name, (value, tolerance) in case["expect"].items():
-        assert name in figures, f"{name} not printed"
-        assert abs(figures[name] - value) <= tolerance, f"{name} = {figures[name]}, expected {value}"
+    check_case(case, *run_deck(case_deck(case), tmp_path))

@@ -20,7 +20,7 @@ fib3x is a 3X two-phase Fibonacci switched-capacitor step-up converter in IHP SG
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one whole `signoff run signoff/fibtripler.toml` that `.ci/run` started on a clean clone (doc/benches.md names its date and commit, "the sign-off run"). The row names are those of the specification's limits. Each row holds at every corner that it names: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C) and ff_hot (1.1 V, 85 C), at the supply and temperature that the row sets.
+Every figure below is from the schematic (no block is drawn yet), from one whole `signoff run signoff/fibtripler.toml` that `.ci/run` started on a clean clone of commit 43d13ac on 2026-12-24 ("the sign-off run"). The row names are those of the specification's limits. Each row holds at every corner that it names: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C) and ff_hot (1.1 V, 85 C), at the supply and temperature that the row sets.
 
 | Row | Limit | Conditions | Result, schematic, the sign-off run | State |
 |---|---|---|---|---|
@@ -29,11 +29,11 @@ Every figure below is from the schematic (no block is drawn yet), from one whole
 | efficiency | min 55 % | tt, 1.0 V, 27 C, 50 uA | 63.7 %, the clock input's power counted; the core draws 9.4 uA from VOUT beside the load | met |
 | efficiency_stretch | min 70 %, stretch goal | tt, 1.0 V, 27 C, 50 uA | 63.7 % | not met, stretch goal |
 | ripple | max 40 mV | every corner, 50 uA | 23.2 mV, the worst (ff_hot) | met |
-| noload_current | max 150 uA | tt, 1.0 V, 27 C, no load | 67.6 uA | met |
-| startup | max 20 us | every corner at 0.9 V, no load, enable and re-enable | 3.98 us, the worst (ss_cold) | met |
-| startup_mismatch | max 20 us | ss_cold, 0.9 V, 8 mismatch samples | 3.83 to 4.06 us, every sample in both bursts | met |
+| noload_current | max 150 uA | tt, 1.0 V, 27 C, no load | 68.2 uA | met |
+| startup | max 20 us | every corner at 0.9 V, no load, enable and re-enable | 3.90 us at ss_cold, 2.85 us at tt, 2.30 us at ff_hot | met |
+| startup_mismatch | max 20 us | ss_cold, 0.9 V, 8 mismatch samples | 3.84 to 3.98 us, every sample in both bursts | met |
 | startup_loaded (own row) | max 20 us | ss_cold and ff_hot, 0.9 V, EN high as VIN ramps, 50 uA | 6.85 us (ss_cold), 2.91 us (ff_hot) | met |
-| stress_hv | max 3.6 V | every corner at 1.1 V, no load, power-up, park and re-enable | 3.443 V, the worst (ff_hot) | met |
+| stress_hv | max 3.6 V | every corner at 1.1 V, no load, power-up, park and re-enable | 3.443 V at ff_hot, 3.400 V at tt, 3.364 V at ss_cold | met |
 | stress_lv | max 1.32 V | every corner at 1.1 V, no load, power-up, park and re-enable | 1.3228 V at ss_cold, on inner nodes of the kit's flip-flop in the logic; 1.304 V at tt and 1.295 V at ff_hot | missed at ss_cold, pending |
 | model_agreement | max 3 % | tt, 1.0 V, 50 uA | not built yet (no model) | pending |
 | ctrl_bench, ctrl_reset | max 0 | logic simulation | not built yet (no logic bench) | pending |

@@ -38,3 +38,25 @@ Each block's shortest testbench was run once at four crossings that the sign-off
 | ctrl.sp: run after EN, after EN falls | 150.1 ns (2 edges), 0.49 ns | 149.6 ns, 0.25 ns | 150.1 ns, 0.49 ns | 149.4 ns, 0.17 ns |
 
 Every block works at every crossing, and the break-before-make holds with at least 0.6 V of margin on every top switch. Two results are misses of the testbench, not of a row. With 50 uA at the slow crossings, the overlap deck, which starts from zero, has not settled by its end, as the loaded start-up at ss_cold takes 6.8 us to reach 90 % (startup_loaded). At the fast crossing with the largest passives and 50 uA, the run stopped on "timestep too small" while the A off report rose at 4.385 us, with every node near its expected level; the same run with no load ran through. That stop is listed in signoff/pending.
+
+## Time
+The sign-off run (`.ci/run` on a clean clone of commit 43d13ac, with an empty HOME, 2026-12-24, schematic) took 1,984 s on eight cores from start to end, 1,853 s of it in the specification's runs, and ended SIGNOFF OPEN. signoff ran up to eight single-threaded ngspice runs at once, one a core, so each run's time from its deck to its last output is its CPU time to within the contention between the runs. The three stress runs print their transient analysis time (ngspice rusage), 1,011 s at ff_hot, 1,099 s at tt and 1,127 s at ss_cold, within 1 % of their wall times. Added up, the 27 runs took 12,550 s, or 3.5 core-hours, which on a machine of two cores would take about 1 h 45 min.
+
+| Bench | Runs | Simulated | Time a run | CPU a simulated microsecond |
+|---|---|---|---|---|
+| load | 10 | 3.5 us | 153 to 178 s (168 s at tt) | about 48 s |
+| noload | 1 | 3.2 us | 166 s | about 52 s |
+| startup | 11 | 12 us | 489 to 548 s (498 s at tt) | about 43 s |
+| startup_loaded | 2 | 23 us | 849 s (ff_hot), 928 s (ss_cold) | about 40 s |
+| stress | 3 | 8.5 us at reltol 1e-5 | 1,013 to 1,130 s (1,102 s at tt) | about 130 s |
+
+The first circuit took about 230 s of CPU per simulated microsecond with its 836 transistors. The rebuilt circuit has 282 (doc/design.md), and its runs at reltol 1e-3 take 40 to 52 s per simulated microsecond with eight runs sharing the machine, and about 30 s alone (the start-up probe at tt, 4 us in 115 s, 2026-12-23). The stress testbench at reltol 1e-5 costs about three times as much as at 1e-3, which its accuracy needs (above). The runs of the stress and loaded start-up testbenches are the longest, and signoff starts them last, so they set the wall time.
+
+Each block's transistor count, from the netlists in spice/ (doc/design.md):
+
+| Block | MOS |
+|---|---|
+| fib3x_core, with its two level-shifter channels | 110 |
+| fib3x_nolap | 82 |
+| fib3x_ctrl | 90 |
+| whole circuit | 282 |

@@ -29,7 +29,7 @@ The off report of S7 comes from a 0.5 um replica that shares S7's source and gat
 The on reports (ona, onb) are HV inverters on VIN reading the S7 and S4 gates. They report the gate having reached its on level, not the switch conducting, so a phase completes even when its switch has too little source voltage to conduct (C1 left negative after cut-short start-up cycles).
 
 ## Phase generator
-fib3x_nolap is 84 transistors of sg13_lv inverters and complex gates on VIN. A set-reset latch holds the phase (ph high in phase A). It moves to phase B when CLK is low and the S7 on report is present, and back to phase A when CLK is high and the S4 on report is present, and it is forced to phase A while run is low. A phase that overruns its half period therefore accepts the clock edge late instead of being cut short.
+fib3x_nolap is 82 transistors of sg13_lv inverters and complex gates on VIN. A set-reset latch holds the phase (ph high in phase A). It moves to phase B when CLK is low and the S7 on report is present, and back to phase A when CLK is high and the S4 on report is present, and it is forced to phase A while run is low. The S7 on report is low whenever the phase is forced, so run needs no device in the latch's reset stack. A phase that overruns its half period therefore accepts the clock edge late instead of being cut short.
 
 b1 is raised (S1 off, then S3 on) in phase B once the phase-A off report za is present, and held until the S4 off report zb is present. b2 is raised (S5 off, then S6 on) in phase A once zb is present, and held until za is present. Each bottom-plate pair is break-before-make on the sensed gate levels. A top switch turns on only after both bottom-plate gates of its phase report on. While parked, S1 and S5 hold both bottom plates at VSS and every top switch is off.
 
@@ -41,7 +41,7 @@ SB conducts only while VOUT is below VIN, as a comparator in the core decides. T
 Before VOUT has a rail the comparator cannot work. A rail detector (a 1 um HV NMOS with its gate on VOUT against a 0.15/10 um LV PMOS on VIN, with 10 fF from its node to VIN) holds SB's gate low, resets the level-shifter latches and resets the logic until VOUT has passed about an HV threshold.
 
 ## Logic
-fib3x_ctrl is rtl/fib3x_ctrl.sv synthesised by Yosys to the kit's standard cells (scripts/gen_ctrl.py writes spice/fib3x_ctrl.spice and benches/ctrl_running.ic). It holds two flip-flops that synchronise EN to CLK. EN low or the rail reset clears both at once. run rises on the second rising CLK edge after EN. There is no clock gate, because the phase generator follows the clock level and is self-timed, so a clock edge close to run's edge can only shorten or lengthen a phase, which the read-back makes safe. There is no counter and no READY output. The chip must allow the start-up time of the specification, 20 us, before it loads VOUT.
+fib3x_ctrl is rtl/fib3x_ctrl.sv synthesised by Yosys to the kit's standard cells (scripts/gen_ctrl.py writes spice/fib3x_ctrl.spice and benches/ctrl_running.ic). It holds two flip-flops that synchronise EN to CLK, and run rises on the second rising CLK edge after EN. EN low or the rail reset parks the converter at once through an AND gate on run, and the flip-flops clear on the next clock edges. Their asynchronous resets are tied off, because the kit's flip-flop reset while CLK is low put up to 1.54 V across an inner device at 1.1 V. There is no clock gate, because the phase generator follows the clock level and is self-timed, so a clock edge close to run's edge can only shorten or lengthen a phase, which the read-back makes safe. There is no counter and no READY output. The chip must allow the start-up time of the specification, 20 us, before it loads VOUT.
 
 ## Choices the kit forced
 
@@ -58,6 +58,6 @@ fib3x_ctrl is rtl/fib3x_ctrl.sv synthesised by Yosys to the kit's standard cells
 | Block | MOS |
 |---|---|
 | fib3x_core (with two level-shifter channels of 17) | 110 |
-| fib3x_nolap | 84 |
-| fib3x_ctrl (two sg13g2_dfrbpq_1, an and2, a tie cell) | 74 |
-| whole circuit | 268 |
+| fib3x_nolap | 82 |
+| fib3x_ctrl (two sg13g2_dfrbpq_1, an and2, two and3, a tie cell) | 90 |
+| whole circuit | 282 |

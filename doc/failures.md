@@ -24,7 +24,7 @@ The tests of the load and no-load measurements showed that no figure was ever pr
 At ff_hot and 0.9 V, the start-up run of `signoff run signoff/fibtripler.toml` stopped at 2.94 us on "timestep too small", and the start-up testbench still printed t90_us = 0. Every check of a burst was written as "fail if", and a check whose measure had failed could not be evaluated, so nothing was marked failed. The load and no-load testbenches printed their window figures from such a run too. The start-up measurement now counts a burst only when every check has positively passed, starts every measure from a value that fails its check, and prints nothing when the run ended before its stop time; the load and no-load testbenches print nothing from a run that ended early. Test cases cut runs short with ngspice's `stop when`, and the cases that expect no figure now hold whatever the exit code, which showed that three older start-up cases had passed only because the run also reported an error.
 
 ## Timestep too small at CLK edges
-In the sign-off run of the first circuit, 7 of 26 runs stopped on "timestep too small", each during or shortly after a CLK edge, five of them naming a node of the logic (clk, bypass, or an inner node of a counter flip-flop) and none traced to a device. The first circuit had ten flip-flops and a counter decode of 530 transistors, and slow read-back edges at mid-rail into the phase generator's gates. The rebuilt circuit has two flip-flops, a phase generator of 84 transistors and read-back edges driven by switched pull-ups and inverters. No run of the rebuilt circuit has stopped this way: not the 26 runs of the sign-off on 2026-12-24, nor about 60 single runs at tt, ss_cold and ff_hot made while it was designed. No solver setting was changed for this.
+In the sign-off run of the first circuit, 7 of 26 runs stopped on "timestep too small", each during or shortly after a CLK edge, five of them naming a node of the logic (clk, bypass, or an inner node of a counter flip-flop) and none traced to a device. The first circuit had ten flip-flops and a counter decode of 530 transistors, and slow read-back edges at mid-rail into the phase generator's gates. The rebuilt circuit has two flip-flops, a phase generator of 82 transistors and read-back edges driven by switched pull-ups and inverters. No whole-circuit run of the rebuilt circuit has stopped this way, neither the 27 runs of the sign-off run nor the single runs at tt, ss_cold and ff_hot made while it was designed, and no solver setting was changed for this. One block run stopped: the overlap deck at ff, 1.1 V, 85 C with the largest passives and 50 uA, at 4.385 us, while the phase-A off report rose with every node near its expected level (doc/benches.md, "Crossings"). It is listed in signoff/pending and not traced further.
 
 ## Start-up deadlock on the S4 read-back under mismatch
 In the first circuit, mismatch sample 3 at ss_cold and 0.9 V ended both bursts at 0.900 V. Cut-short first cycles left C1 at -0.3 V, so neither S4 nor its replica conducted with the gate at VSS, the on report never came, and the phase generator waited for good. The on reports are now taken from the switch gates having reached their on level (ona, onb), and the replicas serve only the off reports. Every mismatch sample at ss_cold now comes up (doc/benches.md).
@@ -36,7 +36,7 @@ In the first circuit, the loaded start-up (ss_cold, 0.9 V, 50 uA from enable) en
 With the comparator bypass, startup_loaded ended both bursts at 0.870 V (ss_cold) and 0.8995 V (ff_hot). With VOUT held near VIN by SB and the load, C2 emptied into VOUT in every phase A, t2 fell to VOUT, and S2 and S4 kept only about VIN of gate drive, so C1 and C2 never gained the charge that would have raised the drive. The pump delivered about the load current and no more, and the comparator, which needs VOUT a few mV above VIN, never released SB. In the next cut the level-shifter latch reset was widened from 0.5 um to 2 um (it let a latch come up a third set while the reset was held), the rail detector's node was held to VIN by 10 fF (it rose for 30 ns during the VIN ramp), and the phase generator's stacks were reordered, and both corners came up: ff_hot in 2.9 us, ss_cold in 7.1 us. Which of these changes freed the stall was not isolated. The ss_cold burst is the slowest of the project, and the testbench runs burst 1 for 15 us so that it can settle.
 
 ## Sign-off longer than continuous integration allows
-The whole `.ci/run` of the first circuit took 2 h 50 min on eight cores (2026-12-23), and the start-up testbench had to leave continuous integration. A whole-circuit transient cost about 230 s of CPU per simulated microsecond, 90 % of it in evaluating the models of about 840 transistors. The rebuilt circuit has 268 transistors (doc/design.md), runs at about 30 s of CPU per simulated microsecond at reltol 1e-3, and every testbench ends soon after its figure is known. The whole sign-off, with the start-up testbench back, now takes about 20 minutes on eight cores and about 2.1 core-hours (doc/benches.md).
+The whole `.ci/run` of the first circuit took 2 h 50 min on eight cores (2026-12-23), and the start-up testbench had to leave continuous integration. A whole-circuit transient cost about 230 s of CPU per simulated microsecond, 90 % of it in evaluating the models of about 840 transistors. The rebuilt circuit has 282 transistors (doc/design.md), runs at about 30 s of CPU per simulated microsecond at reltol 1e-3, and every testbench ends soon after its figure is known. The whole `.ci/run`, with the start-up testbench back, took 33 minutes on eight cores on 2026-12-24, its runs 3.5 core-hours added up (doc/benches.md, "Time").
 
 ## C1 left uncharged in the first cycles
 With S2's gate driven from VOUT, mismatch sample 3 at ss_cold and 0.9 V stayed at 0.91 V for 8 us. While VOUT stands near VIN, S2 has only VOUT - t1 of gate drive, so C1 reached 0.05 V in each 40 ns phase A and the cell never pumped. S2's gate buffer is now supplied from t2, which stands at about 2 VIN in phase A even while VOUT is near VIN. The same sample then reached 90 % in 3.8 us. A start-up PMOS beside S2, as the first circuit had, would have conducted C1's charge back into VIN in phase B while its gate stood at VOUT below t1.
