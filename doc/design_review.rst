@@ -49,7 +49,7 @@ Findings
      - ff_hot, 1.1 V, EN falls in steady state: SB pulls VOUT to VIN while t2 holds about 3 VIN.
      - high
      - SB is never forced on while VOUT stands above VIN (R9), so a park leaves VOUT, t1 and t2 where they are.
-     - stress parks for 1 us and enables again at every corner (sign-off run). Every well's largest forward bias falls in the first cycles of the start-up (0.39 and 0.47 us), and the largest that falls in the park is 0.24 V, on an LV NMOS of the phase generator at ss_cold. stress_hv is met at every corner. Closed.
+     - stress parks for 1 us and enables again at every corner (sign-off run). Every well's largest forward bias falls in the first cycles of the start-up (0.39 and 0.47 us), and the largest that falls in the park is 0.24 V, on an LV NMOS of the phase generator at ss_cold. Read from the waveforms of the same three runs, t1 stands at most 0.05 V above t2 (S4's source junction) in the park and 0.07 V after the re-enable, and t2 at most 0.04 V above VOUT (S7's drain junction), at every corner; S4's 1.16 V of power-up is N4. stress_hv is met at every corner. Closed.
    * - C1
      - A start-up row measured against the end of the run passes a converter that deadlocks at VIN or stalls at 2 V.
      - high
