@@ -141,7 +141,7 @@ Findings
      - The flip-flops' resets are tied off; they clear on the next clock edge, and EN low or the rail reset parks through an AND gate on run at once.
      - ``benches/blocks/ctrl.sp`` shows run falling 0.2 to 1.2 ns after EN or the rail with no clock edge. stress_lv (sign-off run): the flip-flops' inner nodes still reach 1.3228 V at ss_cold on data changes, 3 mV past the limit, which no kit storage cell tried has held (doc/failures.md). Open, listed.
    * - N4
-     - 1.1 V, first cycles of a start-up: b1 lifts t1 to about 2 VIN while C2 is empty, and S4's source junction into its well on t2 is forward-biased by up to 1.16 V until S4 turns on.
+     - 1.1 V, first cycles of a start-up: b1 lifts t1 to about 2 VIN while C2 is empty, and S4's source junction into its well on t2 is forward-biased by up to 1.16 V until S4 turns on. In the same first cycles t2 stands up to 0.56 V above VOUT (S7's drain junction, ff_hot; 0.49 V at ss_cold), read from the waveforms of the sign-off run's stress runs.
      - medium
      - None yet. A well switch on the higher of t1 and t2 stalled start-up and cost 4 points of efficiency (doc/failures.md). The junction conducts into C2 and, through the vertical PNP, into the substrate for a few cycles only.
      - stress prints the largest forward bias per well (sign-off run). Open.
