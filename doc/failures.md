@@ -36,7 +36,7 @@ In the first circuit, the loaded start-up (ss_cold, 0.9 V, 50 uA from enable) en
 With the comparator bypass, startup_loaded ended both bursts at 0.870 V (ss_cold) and 0.8995 V (ff_hot). With VOUT held near VIN by SB and the load, C2 emptied into VOUT in every phase A, t2 fell to VOUT, and S2 and S4 kept only about VIN of gate drive, so C1 and C2 never gained the charge that would have raised the drive. The pump delivered about the load current and no more, and the comparator, which needs VOUT a few mV above VIN, never released SB. In the next cut the level-shifter latch reset was widened from 0.5 um to 2 um (it let a latch come up a third set while the reset was held), the rail detector's node was held to VIN by 10 fF (it rose for 30 ns during the VIN ramp), and the phase generator's stacks were reordered, and both corners came up: ff_hot in 2.9 us, ss_cold in 7.1 us. Which of these changes freed the stall was not isolated. The ss_cold burst is the slowest of the project, and the testbench runs burst 1 for 15 us so that it can settle.
 
 ## Sign-off longer than continuous integration allows
-The whole `.ci/run` of the first circuit took 2 h 50 min on eight cores (2026-12-23), and the start-up testbench had to leave continuous integration. A whole-circuit transient cost about 230 s of CPU per simulated microsecond, 90 % of it in evaluating the models of about 840 transistors. The rebuilt circuit has 282 transistors (doc/design.md), runs at about 30 s of CPU per simulated microsecond at reltol 1e-3, and every testbench ends soon after its figure is known. The whole `.ci/run`, with the start-up testbench back, took 33 minutes on eight cores on 2026-12-24, its runs 3.5 core-hours added up (doc/benches.md, "Time").
+The whole `.ci/run` of the first circuit took 2 h 50 min on eight cores (2026-12-23), and the start-up testbench had to leave continuous integration. A whole-circuit transient cost about 230 s of CPU per simulated microsecond, 90 % of it in evaluating the models of about 840 transistors. The rebuilt circuit has 282 transistors (doc/design.md), runs at 36 to 42 s of CPU per simulated microsecond at reltol 1e-3 with eight runs sharing the machine, and every testbench ends soon after its figure is known. The whole `.ci/run`, with the start-up testbench back, took 31 to 33 minutes on eight cores in two whole runs on 2026-12-24, its runs 3.1 to 3.5 core-hours added up (doc/benches.md, "Time").
 
 ## C1 left uncharged in the first cycles
 With S2's gate driven from VOUT, mismatch sample 3 at ss_cold and 0.9 V stayed at 0.91 V for 8 us. While VOUT stands near VIN, S2 has only VOUT - t1 of gate drive, so C1 reached 0.05 V in each 40 ns phase A and the cell never pumped. S2's gate buffer is now supplied from t2, which stands at about 2 VIN in phase A even while VOUT is near VIN. The same sample then reached 90 % in 3.8 us. A start-up PMOS beside S2, as the first circuit had, would have conducted C1's charge back into VIN in phase B while its gate stood at VOUT below t1.
