@@ -99,7 +99,7 @@ Findings
      - The whole sign-off took 2 h 50 min on eight cores; the logic took 70 % of every run.
      - high
      - 282 transistors in place of 836, two flip-flops, a phase generator of LV gates, and testbenches that end once their figure is known.
-     - doc/benches.md: about 30 s of CPU per simulated microsecond, the sign-off run within the time recorded there. Closed.
+     - doc/benches.md: 36 to 42 s of CPU per simulated microsecond at reltol 1e-3 with eight runs sharing the machine (about 118 s for the stress testbench at reltol 1e-5), and the whole ``.ci/run`` in 28 to 33 minutes on eight cores with every testbench in it. Closed.
    * - D8
      - 7 of 26 sign-off runs stopped on "timestep too small" during read-back edges.
      - high

@@ -40,7 +40,7 @@ Each block's shortest testbench was run once at four crossings that the sign-off
 Every block works at every crossing, and the break-before-make holds with at least 0.6 V of margin on every top switch. Two results are misses of the testbench, not of a row. With 50 uA at the slow crossings, the overlap deck, which starts from zero, has not settled by its end, as the loaded start-up at ss_cold takes 6.8 us to reach 90 % (startup_loaded). At the fast crossing with the largest passives and 50 uA, the run stopped on "timestep too small" while the A off report rose at 4.385 us, with every node near its expected level; the same run with no load ran through. That stop is listed in signoff/pending.
 
 ## Time
-The last whole run (`.ci/run` on a clean clone of commit 6017fe4, with an empty HOME, 2026-12-24, schematic) took 1,854 s on eight cores from start to end, 1,730 s of it in the specification's runs, 120 s in the tests, and ended SIGNOFF OPEN with every figure of its table equal, to the digits printed, to those of the sign-off run of 43d13ac (README), whose circuits and decks it shares; that run took 1,984 s. signoff ran up to eight single-threaded ngspice runs at once, one a core, so each run's time from its deck to its last output is its CPU time to within the contention between the runs. The three stress runs print their transient analysis time (ngspice rusage), 959 s at ff_hot, 1,005 s at tt and 1,130 s at ss_cold, within 0.5 % of their wall times. Added up, the 27 runs took 11,278 s, or 3.1 core-hours, which on a machine of two cores would take about 1 h 35 min.
+The last whole run (`.ci/run` on a clean clone of commit 6017fe4, with an empty HOME, 2026-12-24, schematic) took 1,854 s on eight cores from start to end, 1,730 s of it in the specification's runs, 120 s in the tests, and ended SIGNOFF OPEN with every figure of its table equal, to the digits printed, to those of the sign-off run of 43d13ac (README), whose circuits and decks it shares; that run took 1,984 s, and a third whole run, on a clean clone of commit b947df7, which changes only documents, took 1,701 s with the same table. signoff ran up to eight single-threaded ngspice runs at once, one a core, so each run's time from its deck to its last output is its CPU time to within the contention between the runs. The three stress runs print their transient analysis time (ngspice rusage), 959 s at ff_hot, 1,005 s at tt and 1,130 s at ss_cold, within 0.5 % of their wall times. Added up, the 27 runs took 11,278 s, or 3.1 core-hours, which on a machine of two cores would take about 1 h 35 min.
 
 | Bench | Runs | Simulated | Time a run | CPU a simulated microsecond |
 |---|---|---|---|---|
