@@ -1,9 +1,13 @@
 CONFIG := signoff/fibtripler.toml
 
 .PHONY: all test load-tt blocks crossings signoff clean
-all: ctrl
+all: ctrl layout
 
+comma := ,
+empty :=
+space := $(empty) $(empty)
 include mk/ctrl.mk
+include mk/layout.mk
 
 test: all
 	python3 -m pytest -q -p no:cacheprovider tests

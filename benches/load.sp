@@ -3,7 +3,7 @@ fib3x into 50 uA from the running state
 .include benches/running.inc
 
 * vout at the start, below 3 VIN, and the length of the run in clock periods
-.param vout_drop=0.29
+.param vout_drop=0.33
 .csparam periods=44
 
 .option method=gear reltol=1e-3
@@ -16,7 +16,6 @@ iload vout 0 50u
 meas tran iin_mean avg i(vin) from=$&window_from to=$&window_to
 let clock_charging = (i(vclk_pin) + abs(i(vclk_pin)))/2
 meas tran iclk_mean avg clock_charging from=$&window_from to=$&window_to
-meas tran is7_mean avg @n.xdut.xcore.xs7.nsg13_hv_pmos[ids] from=$&window_from to=$&window_to
 meas tran vout_max max v(vout) from=$&window_from to=$&window_to
 meas tran vout_min min v(vout) from=$&window_from to=$&window_to
 
@@ -26,18 +25,16 @@ let pin = -iin_mean*v(vin)[0] + pclk_mean
 let pout = vout_mean*50u
 let efficiency = 100*pout/pin
 let ripple = 1000*(vout_max - vout_min)
-let iaux = 1e6*(is7_mean - 50u)
 let pclk_uw = 1e6*pclk_mean
-* s7 carries the load and the core's own current, so less than the load means it was not read
-if is7_mean lt 50u
-  echo "error: s7 current $&is7_mean A is below the load"
+* a running converter holds vout above vin, so a lower mean was not read from it
+if vout_mean lt v(vin)[0]
+  echo "error: vout $&vout_mean V is below vin"
   let settled = 0
 end
 if settled = 1
   echo "vout_v = $&vout_mean"
   echo "efficiency_pct = $&efficiency"
   echo "ripple_mv = $&ripple"
-  echo "iaux_ua = $&iaux"
   echo "clock_uw = $&pclk_uw"
 end
 .endc

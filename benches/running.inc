@@ -23,16 +23,16 @@ xdut vin vout 0 clk_pin en fib3x
 .ic v(xdut.ta)=0 v(xdut.tan)={vdd} v(xdut.tb)={vdd} v(xdut.tbn)=0
 .ic v(xdut.xnolap.hi1n)=0 v(xdut.xnolap.hi1)={vdd} v(xdut.xnolap.hi2n)={vdd} v(xdut.xnolap.hi2)=0
 .ic v(xdut.d1)=0 v(xdut.d3)=0 v(xdut.d5)={vdd} v(xdut.d6)={vdd}
-.ic v(xdut.xcore.n1)={vdd} v(xdut.xcore.n3)={vdd} v(xdut.xcore.n5)=0 v(xdut.xcore.n6)=0
+.ic v(xdut.xcore.xdrv.n1)={vdd} v(xdut.xcore.xdrv.n3)={vdd} v(xdut.xcore.xdrv.n5)=0 v(xdut.xcore.xdrv.n6)=0
 .ic v(xdut.g1)=0 v(xdut.g3)=0 v(xdut.g5)={vdd} v(xdut.g6)={vdd}
 .ic v(xdut.xcore.qa)=0 v(xdut.xcore.qan)={vo} v(xdut.xcore.qb)={vo} v(xdut.xcore.qbn)=0
 .ic v(xdut.xcore.xlsa.sn)={vo} v(xdut.xcore.xlsa.rn)={vo} v(xdut.xcore.xlsb.sn)={vo} v(xdut.xcore.xlsb.rn)={vo}
-.ic v(xdut.xcore.h7a)={vo} v(xdut.xcore.h7b)=0 v(xdut.xcore.g7)={vo} v(xdut.xcore.h2a)={vo} v(xdut.xcore.g2)=0
-.ic v(xdut.xcore.h4a)=0 v(xdut.xcore.h4b)={vo} v(xdut.xcore.g4)=0
-.ic v(xdut.xcore.y7)=0 v(xdut.xcore.pa)={vdd} v(xdut.za)={vdd} v(xdut.zan)=0
-.ic v(xdut.xcore.y4)={vt} v(xdut.xcore.pb)=0 v(xdut.zb)=0 v(xdut.zbn)={vdd}
+.ic v(xdut.xcore.xdrv.h7a)={vo} v(xdut.xcore.xdrv.h7b)=0 v(xdut.xcore.g7)={vo} v(xdut.xcore.xdrv.h2a)={vo} v(xdut.xcore.g2)=0
+.ic v(xdut.xcore.xdrv.h4a)=0 v(xdut.xcore.xdrv.h4b)={vo} v(xdut.xcore.g4)=0
+.ic v(xdut.xcore.y7)=0 v(xdut.xcore.xrb.pa)={vdd} v(xdut.za)={vdd} v(xdut.zan)=0
+.ic v(xdut.xcore.y4)={vt} v(xdut.xcore.xrb.pb)=0 v(xdut.zb)=0 v(xdut.zbn)={vdd}
 .ic v(xdut.ona)=0 v(xdut.onb)={vdd}
-.ic v(xdut.xcore.n2c)={vo} v(xdut.xcore.c1)=0 v(xdut.xcore.gb)={vo} v(xdut.xcore.r)=0 v(xdut.xcore.rst)=0
+.ic v(xdut.xcore.xrb.n2c)={vo} v(xdut.xcore.xrb.c1)=0 v(xdut.xcore.gb)={vo} v(xdut.xcore.xrb.r)=0 v(xdut.xcore.rst)=0
 .ic v(xdut.xcaps.xc1_0.1)={vt} v(xdut.xcaps.xc2_0.1)={vt}
 .ic v(xdut.xcaps.xc1_1.1)={vt} v(xdut.xcaps.xc2_1.1)={vt}
 .ic v(xdut.xcaps.xc1_2.1)={vt} v(xdut.xcaps.xc2_2.1)={vt}

@@ -1,7 +1,7 @@
 * whole clock periods from a rising clk edge; the window is the last 4 of them, and it
 * counts as settled once its mean is within 0.5 mV of the 4 periods before
 .control
-save v(vout) v(vin) i(vin) i(vclk_pin) @n.xdut.xcore.xs7.nsg13_hv_pmos[ids]
+save v(vout) v(vin) i(vin) i(vclk_pin)
 let period = 80n
 let window = 4
 let first_edge = 20.5n

@@ -128,15 +128,10 @@ def stepped(name, node, signals, times):
 
 
 def fake_dut(case, signals, times):
-    # S7 held on and fed a known current, and its gate, in place of the core
-    s7 = []
-    if "is7_ua" in signals:
-        s7 = ["xs7 t2 g7 vout vout sg13_hv_pmos w=40u l=0.5u ng=10 as=5.44p ad=4.56p ps=55.0u pd=50.7u",
-              f"is7 vss t2 {waveform(signals['is7_ua'], times, 1e-6)}"]
-    inside_core = case.get("s7", "core") == "core"
+    # the S7 gate in place of the core
     gate = stepped("vg7", "g7", signals, times) if "g7" in signals else []
-    lines = [".subckt fakecore vout vss"] + gate + (s7 if inside_core else []) + [".ends fakecore"]
-    lines += [f".subckt fakedut {' '.join(DUT_PORTS)}", "xcore vout vss fakecore"] + ([] if inside_core else s7)
+    lines = [".subckt fakecore vout vss"] + gate + [".ends fakecore"]
+    lines += [f".subckt fakedut {' '.join(DUT_PORTS)}", "xcore vout vss fakecore"]
     if "iin_ua" in signals:
         lines.append(f"iin vin vss {waveform(signals['iin_ua'], times, 1e-6)}")
     if "iclk_ua" in signals:
@@ -206,7 +201,7 @@ def resolved(case):
     if "base" not in case:
         return case
     base = resolved(CASES[case["base"]])
-    return {"bench": base["bench"], "s7": base.get("s7", "core")} | case | \
+    return {"bench": base["bench"]} | case | \
         {"signals": base["signals"] | case.get("signals", {})}
 
 

@@ -31,7 +31,7 @@ xrail_load reset_n vin rail vin 0 sg13g2_and2_1
 .control
 save v(vin) v(vout) v(t1) v(t2) v(b1) v(b2) v(g1) v(g3) v(g5) v(g6)
 save v(ta) v(tb) v(za) v(zb) v(run) v(rail) v(xcore.g2) v(xcore.g4) v(xcore.g7)
-save @n.xcore.xs7.nsg13_hv_pmos[ids]
+save @n.xcore.xsw.xs7.nsg13_hv_pmos[ids]
 tran 0.2n 12u
 
 let last = length(time) - 1
@@ -190,7 +190,7 @@ let b2_min = vecmin(v(b2) * inside + 1e3 * (1 - inside))
 * reverse charge through s7
 * The psp drain current has the same sign for both directions of conduction, so the
 * direction is taken from the terminals. The channel conducts from vout into t2 only while vout is higher.
-let channel = abs(@n.xcore.xs7.nsg13_hv_pmos[ids])
+let channel = abs(@n.xcore.xsw.xs7.nsg13_hv_pmos[ids])
 let reverse = channel * (v(vout) gt v(t2))
 let from = (early + window_start + abs(early - window_start)) / 2
 let to = (late + window_stop - abs(late - window_stop)) / 2

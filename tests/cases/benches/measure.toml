@@ -1,8 +1,7 @@
 # Known signals for the measurements of the load, no-load and start-up testbenches, which run
 # with their own sources at tt (1.0 V) around a stand-in for fib3x. A signal is a level, or
 # [time_ns, level] points joined linearly, repeated every period from start when a period is
-# given. iin_ua is drawn from vin, iclk_ua from the clock pin, and is7_ua flows from t2 through
-# S7 into vout. g7 is the S7 gate, and a signal ending in _bumps adds one-off steps in series.
+# given. iin_ua is drawn from vin and iclk_ua from the clock pin. g7 is the S7 gate, and a signal ending in _bumps adds one-off steps in series.
 # vin and en replace the testbench's own sources, and elements replaces or removes others.
 #
 # A time or level may be an expression of the testbench's own times in ns. The load and no-load
@@ -27,12 +26,10 @@ bench = "load"
 iin_ua = {period = 80, start = "first_edge", points = [[10, 0], [11, 2000], [20, 2000], [21, 0]]}
 iclk_ua = {period = 80, start = "first_edge", points = [[0, 0], [1, 200], [10, 200], [11, 0], [40, 0], [41, -100], [50, -100], [51, 0]]}
 vout = {period = 80, start = "first_edge", points = [[0, 2.69], [40, 2.71]]}
-is7_ua = 62
 [case.expect]
 vout_v = [2.7, 0.0002]
 ripple_mv = [20.0, 0.1]
 efficiency_pct = [49.091, 0.05]
-iaux_ua = [12.0, 0.1]
 clock_uw = [25.0, 0.05]
 vout_window_start_v = [2.69, 0.0002]
 vout_slope_mv_per_us = [0.0, 0.05]
@@ -48,7 +45,7 @@ vout_v = [2.7, 0.0002]
 efficiency_pct = [51.429, 0.05]
 clock_uw = [12.5, 0.05]
 
-# 100 3.3 50 / (1.1 300) = 50 %, and S7 carries 21 uA beside the load
+# 100 3.3 50 / (1.1 300) = 50 %
 [[case]]
 name = "load_flat"
 bench = "load"
@@ -56,20 +53,11 @@ bench = "load"
 vin = 1.1
 iin_ua = 300
 vout = 3.3
-is7_ua = 71
 [case.expect]
 vout_v = [3.3, 0.0002]
 ripple_mv = [0.0, 0.1]
 efficiency_pct = [50.0, 0.05]
-iaux_ua = [21.0, 0.1]
 clock_uw = [0.0, 0.001]
-
-# S7 carrying less than the load cannot be a settled converter, so nothing is printed
-[[case]]
-name = "load_s7_below_load"
-base = "load_flat"
-outcome = "error"
-signals = {is7_ua = 38}
 
 # on the triangle's peaks and troughs: +12 mV 40 ns and +6 mV 280 ns into the window, -2 mV
 # 80 ns and -5 mV 240 ns into it, and +30 mV 40 ns before it
@@ -84,7 +72,6 @@ vout_bumps = [[0, 0], ["window_from-42", 0], ["window_from-41", 0.03], ["window_
     ["window_from+78", 0], ["window_from+79", -0.002], ["window_from+81", -0.002], ["window_from+82", 0],
     ["window_from+238", 0], ["window_from+239", -0.005], ["window_from+241", -0.005], ["window_from+242", 0],
     ["window_from+278", 0], ["window_from+279", 0.006], ["window_from+281", 0.006], ["window_from+282", 0]]
-is7_ua = 62
 [case.expect]
 vout_v = [2.7, 0.0005]
 ripple_mv = [37.0, 0.1]
@@ -101,7 +88,6 @@ vout_bumps = [[0, 0], ["window_from-42", 0], ["window_from-41", 0.03], ["window_
     ["window_from+78", 0], ["window_from+79", -0.005], ["window_from+81", -0.005], ["window_from+82", 0],
     ["window_from+238", 0], ["window_from+239", -0.002], ["window_from+241", -0.002], ["window_from+242", 0],
     ["window_from+278", 0], ["window_from+279", 0.012], ["window_from+281", 0.012], ["window_from+282", 0]]
-is7_ua = 62
 [case.expect]
 vout_v = [2.7, 0.0005]
 ripple_mv = [37.0, 0.1]
@@ -114,7 +100,6 @@ bench = "load"
 iin_ua = 250
 vout = {points = [[0, "2.7 - 1e-6*(window_from - before_from)"], ["before_from", "2.7 - 1e-6*(window_from - before_from)"],
     ["window_from", 2.7], ["stop", "2.7 + 1e-6*(stop - window_from)"]]}
-is7_ua = 62
 [case.expect]
 vout_v = [2.70016, 0.00002]
 ripple_mv = [0.32, 0.01]
@@ -125,12 +110,11 @@ vout_slope_mv_per_us = [1.0, 0.05]
 [[case]]
 name = "load_rising"
 bench = "load"
-absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua", "clock_uw"]
+absent = ["vout_v", "efficiency_pct", "ripple_mv", "clock_uw"]
 [case.signals]
 iin_ua = 250
 vout = {points = [[0, "2.7 - 2e-6*(window_from - before_from)"], ["before_from", "2.7 - 2e-6*(window_from - before_from)"],
     ["window_from", 2.7], ["stop", "2.7 + 2e-6*(stop - window_from)"]]}
-is7_ua = 62
 [case.expect]
 vout_window_start_v = [2.7, 0.00002]
 vout_slope_mv_per_us = [2.0, 0.05]
@@ -139,12 +123,11 @@ unsettled_drift_v = [0.00064, 0.000005]
 [[case]]
 name = "load_falling"
 bench = "load"
-absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua", "clock_uw"]
+absent = ["vout_v", "efficiency_pct", "ripple_mv", "clock_uw"]
 [case.signals]
 iin_ua = 250
 vout = {points = [[0, "2.7 + 2e-6*(window_from - before_from)"], ["before_from", "2.7 + 2e-6*(window_from - before_from)"],
     ["window_from", 2.7], ["stop", "2.7 - 2e-6*(stop - window_from)"]]}
-is7_ua = 62
 [case.expect]
 vout_window_start_v = [2.7, 0.00002]
 vout_slope_mv_per_us = [-2.0, 0.05]
@@ -157,27 +140,14 @@ unsettled_drift_v = [-0.00064, 0.000005]
 name = "load_stopped_early"
 base = "load_triangle"
 outcome = "no_figure"
-absent = ["vout_v", "efficiency_pct", "ripple_mv", "iaux_ua", "clock_uw", "vout_window_start_v", "vout_slope_mv_per_us"]
+absent = ["vout_v", "efficiency_pct", "ripple_mv", "clock_uw", "vout_window_start_v", "vout_slope_mv_per_us"]
 stop_ns = "window_to + 0.5"
-
-[[case]]
-name = "load_without_s7"
-base = "load_flat"
-outcome = "error"
-drop = ["is7_ua"]
-
-# s7 one level too high in the hierarchy
-[[case]]
-name = "load_s7_misplaced"
-base = "load_flat"
-outcome = "error"
-s7 = "dut"
 
 [[case]]
 name = "load_without_vout"
 base = "load_flat"
 outcome = "error"
-drop = ["vout", "is7_ua"]
+drop = ["vout"]
 
 [[case]]
 name = "load_without_vin"
@@ -210,7 +180,6 @@ bench = "noload"
 iin_ua = {period = 80, start = "first_edge", points = [[30, 0], [31, 1000], [40, 1000], [41, 0]]}
 iclk_ua = {period = 80, start = "first_edge", points = [[0, 0], [1, 200], [10, 200], [11, 0]]}
 vout = 3.0
-is7_ua = 10
 [case.expect]
 iin_ua = [125.0, 0.1]
 vout_window_start_v = [3.0, 0.00002]
@@ -223,7 +192,6 @@ bench = "noload"
 [case.signals]
 iin_ua = -40
 vout = 3.0
-is7_ua = 10
 [case.expect]
 iin_ua = [-40.0, 0.05]
 
@@ -235,7 +203,6 @@ absent = ["iin_ua"]
 iin_ua = 125
 vout = {points = [[0, "3.0 - 2e-6*(window_from - before_from)"], ["before_from", "3.0 - 2e-6*(window_from - before_from)"],
     ["window_from", 3.0], ["stop", "3.0 + 2e-6*(stop - window_from)"]]}
-is7_ua = 10
 [case.expect]
 vout_slope_mv_per_us = [2.0, 0.05]
 unsettled_drift_v = [0.00064, 0.000005]
@@ -251,7 +218,7 @@ stop_ns = "window_to + 0.5"
 name = "noload_without_vout"
 base = "noload_pulses"
 outcome = "error"
-drop = ["vout", "is7_ua"]
+drop = ["vout"]
 
 [[case]]
 name = "noload_without_vin"

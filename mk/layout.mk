@@ -1,0 +1,22 @@
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+# the drawn leaves of fib3x_core, each built by layout/core.py from its own module
+DRAWN := fib3x_sw fib3x_ls fib3x_drv fib3x_rb
+DRAWN_GDS := $(DRAWN:%=build/gds/%.gds)
+DRAWN_EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+DRAWN_MERGED := $(DRAWN:%=build/merged/%.spice)
+
+.PHONY: layout
+layout: $(DRAWN_MERGED)
+
+$(DRAWN_GDS) &: $(wildcard layout/*.py)
+	klayout -zz -r layout/core.py -rd cells=$(subst $(space),$(comma),$(strip $(DRAWN))) -rd out=build/gds
+
+# magic's extraction gives one device a finger; the merged netlist is the one simulated
+$(DRAWN_EXTRACTED) &: $(DRAWN_GDS) $(DRAWN:%=spice/%.spice) layout/extract.toml
+	signoff extract layout/extract.toml $(DRAWN)
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
+	@mkdir -p build/merged
+	python3 scripts/merge_fingers.py $< $@

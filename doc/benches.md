@@ -11,7 +11,7 @@
 Every testbench feeds CLK (12.5 MHz) and EN through 1 kohm with 1 ns edges, with 50 fF of wiring and input load on each. VIN ramps from zero in 100 ns where a testbench powers up. The maximum time step is 0.2 ns, the method gear and reltol 1e-3, except in the stress testbench (below).
 
 ## Running state
-The load and no-load testbenches start in the running state, in phase B 20 ns before a rising CLK edge, so they skip the start-up. EN is high from the start, the two flip-flops of the logic are set by benches/ctrl_running.ic (written by scripts/gen_ctrl.py), and benches/running.inc sets every latch, gate-drive and read-back node of the core and the phase generator to its phase-B level. VOUT starts at 3 VIN less 0.29 V (0.07 V unloaded), the tops of C1 and C2 at 2 VIN less 0.3 times that drop, and the inner node of every cap_cmim unit with its plate, since uic starts every node that is not set from zero. These levels lie within about 15 mV of the settled values at tt, ss_cold and ff_hot.
+The load and no-load testbenches start in the running state, in phase B 20 ns before a rising CLK edge, so they skip the start-up. EN is high from the start, the two flip-flops of the logic are set by benches/ctrl_running.ic (written by scripts/gen_ctrl.py), and benches/running.inc sets every latch, gate-drive and read-back node of the core and the phase generator to its phase-B level. VOUT starts at 3 VIN less 0.33 V (0.07 V unloaded), the tops of C1 and C2 at 2 VIN less 0.3 times that drop, and the inner node of every cap_cmim unit with its plate, since uic starts every node that is not set from zero. These levels lie within about 15 mV of the settled values at tt, ss_cold and ff_hot.
 
 A window is the last 4 clock periods of the run, from a rising CLK edge. It counts as settled when its mean VOUT lies within 0.5 mV of the mean of the 4 periods before it. An unsettled window, or a run that ended before its stop time, prints no figure, so every row of the testbench fails. The efficiency counts the clock input's power as input power: the charge that the CLK pin takes on its rising edges (read by a 0 V source in series with the pin), times VIN.
 
