@@ -11,6 +11,8 @@ import stressmeasure as measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "fib3x.spice"
+# the levels above the listed cells, whose subcircuits the sign-off netlist does not hold
+LEVELS = [TOP, ROOT / "spice" / "fib3x_core.spice"]
 TOP_CELL = "fib3x"
 TOP_NODES = ["vin", "vout", "0", "clk", "en"]
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
@@ -151,14 +153,17 @@ def settings():
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--top", default=str(TOP), help="file holding the fib3x subcircuit")
+    parser.add_argument("--top", action="append", help="file holding a level above the cells, from fib3x down")
     args = parser.parse_args(argv)
 
     try:
         header, netlist_path, directory, vdd = settings()
-        top = top_text(args.top)
         netlist = measure.read_netlist(netlist_path)
-        measure.parse_netlist(top, Path(args.top).name, drop_includes=True, into=netlist)
+        top = ""
+        for path in args.top or LEVELS:
+            text = top_text(path)
+            measure.parse_netlist(text, Path(path).name, drop_includes=True, into=netlist)
+            top += text
         devices = measure.flatten(netlist, TOP_CELL, "xdut", TOP_NODES)
         print(f"stress: {len(devices)} devices on {len(measure.device_nets(devices))} nets", file=sys.stderr)
 

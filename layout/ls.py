@@ -7,8 +7,7 @@ PMOS_L = 0.5
 KEEPER_L = 4.0
 
 COLUMN = 0.16
-TRACK = 0.24
-TRUNK = 0.28
+WIRE = 0.2
 RING = 0.34
 
 
@@ -16,17 +15,8 @@ class Leaf(Cell):
     def column(self, x, y1, y2):
         self.vwire("Metal1", x, y1, y2, COLUMN)
 
-    def via1(self, x, y, pad=False):
-        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        if pad:
-            self.box("Metal2", x - 0.25, y - 0.15, x + 0.25, y + 0.15)
-
-    def via2(self, x, y, pad=False):
-        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box("Metal3", x - TRUNK / 2, y - 0.145, x + TRUNK / 2, y + 0.145)
-        if pad:
-            self.box("Metal2", x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+    def link(self, y, x1, x2):
+        self.hwire("Metal1", x1, x2, y, COLUMN)
 
     def drop(self, x, y_head, y_via):
         """Metal1 from a gate head to its via, as wide as the head where they are close."""
@@ -35,12 +25,25 @@ class Leaf(Cell):
         else:
             self.column(x, y_head, y_via)
 
-    def track(self, y, xs):
-        x1, x2 = min(xs) - 0.145, max(xs) + 0.145
-        self.hwire("Metal2", x1, max(x2, x1 + 0.6), y, TRACK)
+    def via1(self, x, y):
+        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
 
-    def trunk(self, x, y1, y2):
-        self.vwire("Metal3", x, min(y1, y2) - 0.145, max(y1, y2) + 0.145, TRUNK)
+    def via2(self, x, y):
+        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal3", x - WIRE / 2, y - 0.145, x + WIRE / 2, y + 0.145)
+
+    def stack(self, x, y):
+        """Metal1 up to metal3 at one point, with a metal2 pad of the minimum area."""
+        self.via1(x, y)
+        self.box("Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.via2(x, y)
+
+    def track(self, y, xs):
+        self.hwire("Metal2", min(xs) - 0.145, max(xs) + 0.145, y, WIRE)
+
+    def riser(self, x, y1, y2):
+        self.vwire("Metal3", x, min(y1, y2) - 0.145, max(y1, y2) + 0.145, WIRE)
 
     def contact(self, x, y):
         self.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
@@ -110,42 +113,8 @@ class Row:
         return [g for g, n in self.gates if n == net]
 
 
-def xc(gate):
-    return (gate[0] + gate[2]) / 2
-
-
 def draw(ly):
     c = Leaf(ly, "fib3x_ls")
-
-    # pull-down chains in abba, xrq and a dummy at each end
-    n1 = [Row(c, "nmosHV", -6.63, 0.0, 1.0, NMOS_L, ["vss", "vss", "vss", "rst", "q"]),
-          Row(c, "nmosHV", -4.07, 0.0, 1.0, NMOS_L,
-              ["sn", "in", "ms", "qb", "vss", "q", "mr", "inb", "rn",
-               "inb", "mr", "q", "vss", "qb", "ms", "in", "sn"]),
-          Row(c, "nmosHV", 4.37, 0.0, 1.0, NMOS_L, ["q", "rst", "vss", "vss", "vss"])]
-
-    # nand latch nmos in abba
-    y_n2 = 3.18
-    n2 = [Row(c, "nmosHV", -5.65, y_n2, 0.5, NMOS_L, ["vss", "vss", "vss"]),
-          Row(c, "nmosHV", -4.07, y_n2, 0.5, NMOS_L,
-              ["q", "sn", "mq", "qb", "vss", "q", "mb", "rn", "qb",
-               "rn", "mb", "q", "vss", "qb", "mq", "sn", "q"]),
-          Row(c, "nmosHV", 4.37, y_n2, 0.5, NMOS_L, ["vss", "vss", "vss"])]
-
-    # nand latch pmos in abab, xps left and xpr right
-    y_p = 9.51
-    restore = [Row(c, "pmosHV", -5.15, y_p, 0.5, PMOS_L, ["vdd", "vdd", "vdd", "qb", "sn"]),
-               Row(c, "pmosHV", 3.09, y_p, 0.5, PMOS_L, ["rn", "q", "vdd", "vdd", "vdd"])]
-    latch = Row(c, "pmosHV", -2.79, y_p, 1.0, PMOS_L,
-                ["vdd", "vdd", "vdd", "sn", "q", "qb", "vdd", "rn", "qb", "q", "vdd", "vdd", "vdd"])
-    p1 = [restore[0], latch, restore[1]]
-
-    # keepers
-    y_p3 = 11.01
-    p3 = Row(c, "pmosHV", -4.59, y_p3, 0.15, KEEPER_L, ["sn", "vss", "vdd", "vss", "rn"])
-
-    # one pSD over all pmos rows, which closes the notches between them (pSD.b)
-    c.box("pSD", -5.33, y_p - 0.4, 5.33, y_p3 + 0.625)
 
     def strips(rows, net):
         return [s for r in rows for s in r.strips_of(net)]
@@ -153,189 +122,227 @@ def draw(ly):
     def gates(rows, net):
         return [g for r in rows for g in r.gates_of(net)]
 
+    # pull-down chains in abba, a dummy at each end
+    chain = Row(c, "nmosHV", -4.07, 0.0, 1.0, NMOS_L,
+                ["sn", "in", "ms", "qb", "vss", "q", "mr", "inb", "rn",
+                 "inb", "mr", "q", "vss", "qb", "ms", "in", "sn"])
+    n1 = [Row(c, "nmosHV", -5.65, 0.0, 1.0, NMOS_L, ["vss", "vss", "vss"]), chain,
+          Row(c, "nmosHV", 4.37, 0.0, 1.0, NMOS_L, ["vss", "vss", "vss"])]
+
+    # nand latch nmos in abba, one xrq finger and a dummy at each end
+    y_n2 = 2.0
+    latch_n = Row(c, "nmosHV", -4.07, y_n2, 0.5, NMOS_L,
+                  ["q", "sn", "mq", "qb", "vss", "q", "mb", "rn", "qb",
+                   "rn", "mb", "q", "vss", "qb", "mq", "sn", "q"])
+    n2 = [Row(c, "nmosHV", -6.63, y_n2, 1.0, NMOS_L, ["vss", "vss", "vss", "rst", "q"]), latch_n,
+          Row(c, "nmosHV", 4.37, y_n2, 1.0, NMOS_L, ["q", "rst", "vss", "vss", "vss"])]
+
+    # q and qb gates run on one poly line through both rows
+    for net in ("q", "qb"):
+        for low, high in zip(chain.gates_of(net), latch_n.gates_of(net)):
+            c.box("GatPoly", low[0], low[3] - 0.01, low[2], high[1] + 0.01)
+
+    # nand latch pmos in abab, a dummy at each end
+    y_p = 8.0
+    latch_p = Row(c, "pmosHV", -2.79, y_p, 1.0, PMOS_L,
+                  ["vdd", "vdd", "vdd", "sn", "q", "qb", "vdd", "rn", "qb", "q", "vdd", "vdd", "vdd"])
+
+    # restore pair sharing vdd, dummies apart
+    y_r = 10.0
+    restore = Row(c, "pmosHV", -1.47, y_r, 0.5, PMOS_L, ["sn", "qb", "vdd", "q", "rn"])
+    restore_dummies = [Row(c, "pmosHV", -2.95, y_r, 0.5, PMOS_L, ["vdd", "vdd", "vdd"]),
+                       Row(c, "pmosHV", 0.89, y_r, 0.5, PMOS_L, ["vdd", "vdd", "vdd"])]
+
+    # keepers, drains inward
+    y_k = 11.3
+    keepers = [Row(c, "pmosHV", -5.91, y_k, 0.15, KEEPER_L, ["vdd", "vss", "sn"]),
+               Row(c, "pmosHV", 0.29, y_k, 0.15, KEEPER_L, ["rn", "vss", "vdd"])]
+    pmos = [latch_p, restore] + restore_dummies + keepers
+
+    # one pSD over all pmos rows, which closes the notches between them (pSD.b)
+    c.box("pSD", -6.09, y_p - 0.4, 5.21, y_k + 0.625)
+
     # rings, wells and thick oxide
-    ptap = (-7.57, -3.0, 7.57, 5.72)
-    ntap = (-5.79, 7.02, 5.79, 12.70)
+    ptap = (-7.57, -2.89, 7.57, 5.24)
+    ntap = (-7.04, 6.54, 6.24, 12.64)
     c.ring(*ptap, implant="pSD")
     c.ring(*ntap)
     nwell = (ntap[0] - 0.65, ntap[1] - 0.65, ntap[2] + 0.65, ntap[3] + 0.65)
     c.box("NWell", *nwell)
     outline = (ptap[0] - 0.27, ptap[1] - 0.27, ptap[2] + 0.27, nwell[3])
     c.box("ThickGateOx", *outline)
-    y_vss_low = ptap[1] + RING / 2
-    y_vss_high = ptap[3] - RING / 2
-    y_vdd_low = ntap[1] + RING / 2
-    y_vdd_high = ntap[3] - RING / 2
-
-    # metal3 trunks
-    x_sn, x_q, x_qb, x_rn, x_vss = -1.96, -0.98, 0.0, 0.55, 1.96
-    x_in, x_inb, x_rst = -1.2, 0.4, 1.6
+    y_vss_low = ptap[1] + RING
+    y_vss_high = ptap[3] - RING
+    y_vdd_low = ntap[1] + RING
+    y_vdd_high = ntap[3] - RING
 
     # below the chains
     for x, box in strips(n1, "vss"):
-        c.column(x, y_vss_low, box[3])
+        c.column(x, y_vss_low, box[1])
     for g in gates(n1, "vss"):
         x, y = c.head(g, "bottom")
-        c.column(x, y_vss_low, y)
-    y_mr, y_ms, y_in, y_rst = -0.83, -1.33, -1.83, -2.33
+        c.box("Metal1", x - 0.57, y - 0.15, x, y + 0.15)
+    y_mr, y_ms, y_in, y_rst = -0.9, -1.35, -1.8, -2.25
     for y, net in ((y_mr, "mr"), (y_ms, "ms")):
         xs = []
-        for x, box in strips(n1, net):
-            c.column(x, y, box[3])
-            c.via1(x, y)
-            xs.append(x)
-        c.track(y, xs)
-    for y, net, x_trunk in ((y_in, "in", x_in), (y_rst, "rst", x_rst)):
-        xs = [x_trunk]
-        for g in gates(n1, net):
-            x, yh = c.head(g, "bottom")
-            c.column(x, y, yh)
-            c.via1(x, y)
-            xs.append(x)
-        c.track(y, xs)
-        c.via2(x_trunk, y)
-        c.trunk(x_trunk, y, outline[1] + 0.145)
-    inb = gates(n1, "inb")
-    x, y_bar = c.head(inb[0], "bottom", inb[0][0], inb[1][2])
-    c.hwire("Metal1", x, x_inb + 0.105, y_bar, 0.3)
-    c.via1(x_inb, y_bar, pad=True)
-    c.via2(x_inb, y_bar)
-    c.trunk(x_inb, y_bar, outline[1] + 0.145)
-
-    # between the chains and the latch nmos
-    y_sn, y_q, y_qb = 1.35, 1.85, 2.35
-    xs = [x_sn]
-    for x, box in strips(n1, "sn"):
-        c.column(x, box[3], y_sn)
-        c.via1(x, y_sn)
-        xs.append(x)
-    for g in gates(n2, "sn"):
-        x, y = c.head(g, "bottom")
-        c.column(x, y_sn, y)
-        c.via1(x, y_sn)
-        xs.append(x)
-    c.track(y_sn, xs)
-    c.via2(x_sn, y_sn)
-
-    # q and qb gates run on one poly line through both nmos rows
-    for net, y_cont, y_via in (("q", y_sn, y_q), ("qb", y_q, y_qb)):
-        xs = []
-        for low, high in zip(n1[1].gates_of(net), n2[1].gates_of(net)):
-            c.box("GatPoly", low[0], low[3] - 0.01, low[2], high[1] + 0.01)
-            x = xc(low)
-            c.contact(x, y_cont)
-            c.box("Metal1", x - 0.15, y_cont - 0.15, x + 0.15, y_cont + 0.15)
-            c.column(x, y_cont, y_via)
-            c.via1(x, y_via)
-            xs.append(x)
-        if net == "q":
-            for x, box in strips(n1, "q"):
-                c.column(x, box[3], y_q)
-                c.via1(x, y_q)
-                xs.append(x)
-            x_trunk = x_q
-        else:
-            x_trunk = x_qb
-        c.track(y_via, xs + [x_trunk])
-        c.via2(x_trunk, y_via)
-
-    rn = gates(n2, "rn")
-    x, y_rn = c.head(rn[0], "bottom", rn[0][0], rn[1][2])
-    (x_s4, box), = strips(n1, "rn")
-    c.column(x_s4, box[3], y_rn)
-    c.hwire("Metal1", x, x_rn + 0.105, y_rn, 0.3)
-    c.via1(x_rn, y_rn, pad=True)
-    c.via2(x_rn, y_rn)
-
-    # above the latch nmos
-    for x, box in strips(n2, "vss"):
-        c.column(x, box[1], y_vss_high)
-    for g in gates(n2, "vss"):
-        x, y = c.head(g, "top")
-        c.column(x, y, y_vss_high)
-    y_mb, y_mq, y_q2 = 4.03, 4.53, 5.03
-    for y, net in ((y_mb, "mb"), (y_mq, "mq"), (y_q2, "q")):
-        xs = []
-        for x, box in strips(n2, net):
-            c.column(x, box[1], y)
-            c.via1(x, y)
-            xs.append(x)
-        if net == "q":
-            xs.append(x_q)
-            c.via2(x_q, y)
-        c.track(y, xs)
-
-    # qb drops to its trunk inside the row
-    (x, box), = strips(n2, "qb")
-    y = (box[1] + box[3]) / 2
-    c.via1(x, y, pad=True)
-    c.via2(x, y)
-
-    # vss for the keeper gates
-    c.via1(x_vss, y_vss_high, pad=True)
-    c.via2(x_vss, y_vss_high)
-
-    # below the pmos rows
-    for x, box in strips(p1, "vdd"):
-        c.column(x, y_vdd_low, box[3])
-    for g in gates(p1, "vdd"):
-        x, y = c.head(g, "bottom")
-        c.column(x, y_vdd_low, y)
-    y_u1, y_u2, y_u3 = 7.70, 8.18, 8.66
-    for net, y, x_trunk in (("sn", y_u1, x_sn), ("rn", y_u1, x_rn), ("q", y_u2, x_q), ("qb", y_u3, x_qb)):
-        xs = [x_trunk]
-        for g in gates(p1, net):
-            x, yh = c.head(g, "bottom")
-            c.drop(x, yh, y)
-            c.via1(x, y)
-            xs.append(x)
-        for x, box in latch.strips_of(net):
+        for x, box in chain.strips_of(net):
             c.column(x, y, box[1])
             c.via1(x, y)
             xs.append(x)
         c.track(y, xs)
-        c.via2(x_trunk, y)
-
-    # between the latch pmos and the keepers
-    y_v = 10.81
-    for net, x_trunk in (("sn", x_sn), ("rn", x_rn)):
-        xs = [x_trunk]
-        for x, box in strips(restore, net):
-            c.column(x, box[3], y_v)
-            c.via1(x, y_v)
-            xs.append(x)
-        for x, box in p3.strips_of(net):
-            c.column(x, y_v, box[3])
-            c.via1(x, y_v)
-            xs.append(x)
-        c.track(y_v, xs)
-        c.via2(x_trunk, y_v)
-
-    # above the keepers
-    y_w = 12.01
-    xs = [x_vss]
-    for g in p3.gates_of("vss"):
-        x, y = c.head(g, "top")
-        c.drop(x, y, y_w)
-        c.via1(x, y_w)
+    xs = []
+    for g in chain.gates_of("in"):
+        x, y = c.head(g, "bottom")
+        c.column(x, y_in, y)
+        c.via1(x, y_in)
         xs.append(x)
-    c.track(y_w, xs)
-    c.via2(x_vss, y_w)
-    for x, box in p3.strips_of("vdd"):
-        c.column(x, box[1], y_vdd_high)
+    c.track(y_in, xs)
+    x_in, x_inb, x_rst = -1.5, 0.0, 1.5
+    c.via2(x_in, y_in)
+    c.riser(x_in, y_in, outline[1] + 0.145)
+    inb = chain.gates_of("inb")
+    x, y_inb = c.head(inb[0], "bottom", inb[0][0], inb[1][2])
+    c.stack(x_inb, y_inb)
+    c.riser(x_inb, y_inb, outline[1] + 0.145)
 
-    # trunks
-    c.trunk(x_sn, y_sn, y_v)
-    c.trunk(x_rn, y_rn, y_v)
-    c.trunk(x_vss, y_vss_high, y_w)
-    c.trunk(x_q, y_q, outline[3] - 0.145)
-    c.trunk(x_qb, y_qb, outline[3] - 0.145)
+    # rst from the xrq heads down the outer columns
+    xs = []
+    for g in gates(n2, "rst"):
+        x, y = c.head(g, "bottom")
+        c.drop(x, y, 1.35)
+        c.via1(x, 1.35)
+        c.vwire("Metal2", x, y_rst - WIRE / 2, 1.35 + 0.145, WIRE)
+        xs.append(x)
+    c.track(y_rst, xs)
+    c.via2(x_rst, y_rst)
+    c.riser(x_rst, y_rst, outline[1] + 0.145)
+
+    # between the chains and the latch nmos: sn joins both ends low on metal3
+    y_sn, y_link = 1.2, 1.67
+    for (x, box), g in zip(chain.strips_of("sn"), latch_n.gates_of("sn")):
+        xh, yh = c.head(g, "bottom")
+        c.column(x, box[3], y_link + COLUMN / 2)
+        c.link(y_link, x, xh)
+        c.stack(x, y_sn)
+    x_sn, x_rn = -1.32, 0.44
+    c.hwire("Metal3", -3.92 - 0.145, 3.92 + 0.145, y_sn, WIRE)
+    rn = latch_n.gates_of("rn")
+    x, y = c.head(rn[0], "bottom", rn[0][0], rn[1][2])
+    (x_strip, box), = chain.strips_of("rn")
+    c.column(x_strip, box[3], y)
+    c.box("Metal1", x - 0.15, y - 0.15, x_rn + 0.105, y + 0.145)
+    c.stack(x_rn, y)
+    y_rn_low = y
+    for (x, low), (_, high) in zip(chain.strips_of("vss"), latch_n.strips_of("vss")):
+        c.column(x, low[3], high[1])
+
+    # above the latch nmos
+    y_q, y_mq, y_mb, y_qb = 3.2, 3.65, 4.1, 4.55
+    for net, y in (("q", y_q), ("mq", y_mq), ("mb", y_mb), ("qb", y_qb)):
+        xs = []
+        for x, box in strips(n2, net):
+            c.column(x, box[3], y)
+            c.via1(x, y)
+            xs.append(x)
+        for g in latch_n.gates_of(net):
+            x, yh = c.head(g, "top")
+            c.drop(x, yh, y)
+            c.via1(x, y)
+            xs.append(x)
+        c.track(y, xs)
+    for x, box in strips(n2[::2], "vss"):
+        c.column(x, box[3], y_vss_high)
+    for row in n2[::2]:
+        (g,) = row.gates_of("vss")
+        x, y = c.head(g, "top")
+        outer = max((s for s, _ in row.strips_of("vss")), key=abs)
+        c.box("Metal1", min(x, outer) - 0.15, y - 0.15, max(x, outer) + 0.15, y + 0.15)
+
+    # below the latch pmos
+    for x, box in latch_p.strips_of("vdd"):
+        c.column(x, y_vdd_low, box[1])
+    for g in latch_p.gates_of("vdd"):
+        x, y = c.head(g, "bottom")
+        outer = x - 0.44 if x < 0 else x + 0.44
+        c.box("Metal1", min(x, outer) - 0.15, y - 0.15, max(x, outer) + 0.15, y + 0.15)
+    for net in ("sn", "rn"):
+        (g,) = latch_p.gates_of(net)
+        x, y = c.head(g, "bottom")
+        c.column(x, y, y + 0.63)
+        c.stack(x, y + 0.63)
+
+    # qb rises left of sn, which keeps it away from rn
+    x_qb, y_qb_low = -2.2, 7.25
+    (g,) = latch_p.gates_of("qb")
+    x, y = c.head(g, "bottom")
+    c.drop(x, y, y_qb_low)
+    c.via1(x, y_qb_low)
+    (x_strip, box), = latch_p.strips_of("qb")
+    c.column(x_strip, y_qb_low, box[1])
+    c.via1(x_strip, y_qb_low)
+    c.via2(x_qb, y_qb_low)
+    c.track(y_qb_low, [x_qb, x_strip])
+
+    # above the latch pmos
+    (x_strip, box), = latch_p.strips_of("q")
+    (g,) = latch_p.gates_of("q")
+    x_q, y_head = c.head(g, "top")
+    y_top = box[3] + 0.18 + COLUMN / 2
+    c.column(x_strip, box[3], y_top)
+    c.link(y_top, x_strip - COLUMN / 2, x_q)
+    c.stack(x_q, y_head)
+
+    # restore gates from below
+    (g,) = restore.gates_of("q")
+    x, y = c.head(g, "bottom")
+    c.box("Metal1", x - 0.15, y_top, x + 0.15, y + 0.15)
+    (g,) = restore.gates_of("qb")
+    x, y_xps = c.head(g, "bottom")
+    c.box("Metal1", x_qb - 0.105, y_xps - 0.15, x + 0.15, y_xps + 0.15)
+    c.stack(x_qb, y_xps)
+
+    # restore and keeper drains
+    y_drain = y_r + 0.25
+    for net, x_net in (("sn", x_sn), ("rn", x_rn)):
+        (x, low), = restore.strips_of(net)
+        (_, high), = strips(keepers, net)
+        c.column(x, low[3], high[1])
+        c.stack(x, y_drain)
+    (x, box), = restore.strips_of("vdd")
+    c.column(x, box[3], y_vdd_high)
+    for row in restore_dummies:
+        (g,) = row.gates_of("vdd")
+        x, y = c.head(g, "top")
+        xs = [s for s, _ in row.strips_of("vdd")]
+        c.box("Metal1", min(xs) - 0.08, y - 0.15, max(xs) + 0.08, y + 0.15)
+        for s, box in row.strips_of("vdd"):
+            c.column(s, box[3], y)
+        c.column(max(xs, key=abs), y, y_vdd_high)
+
+    # keepers: vss gates from the ptap ring on metal3
+    for row, x in ((keepers[0], -5.0), (keepers[1], 4.1)):
+        (g,) = row.gates_of("vss")
+        _, y = c.head(g, "top", x - 0.15, x + 0.15)
+        c.stack(x, y)
+        c.stack(x, y_vss_high + RING / 2)
+        c.riser(x, y_vss_high + RING / 2, y)
+        (s, box), = row.strips_of("vdd")
+        c.column(s, box[3], y_vdd_high)
+
+    # risers
+    c.riser(x_sn, y_sn, y_drain)
+    c.riser(x_rn, y_rn_low, y_drain)
+    c.via2(x_q, y_q)
+    c.riser(x_q, y_q, y_head)
+    c.via2(x_qb, y_qb)
+    c.riser(x_qb, y_qb, y_xps)
 
     # ports
     for net, x in (("in", x_in), ("inb", x_inb), ("rst", x_rst)):
-        c.pin("Metal3", x - TRUNK / 2, outline[1], x + TRUNK / 2, outline[1] + 0.5, net)
+        c.pin("Metal3", x - WIRE / 2, outline[1], x + WIRE / 2, outline[1] + 0.5, net)
+    y_port = (ptap[3] + ntap[1]) / 2
     for net, x in (("q", x_q), ("qb", x_qb)):
-        c.pin("Metal3", x - TRUNK / 2, outline[3] - 0.5, x + TRUNK / 2, outline[3], net)
+        c.pin("Metal3", x - WIRE / 2, y_port - 0.25, x + WIRE / 2, y_port + 0.25, net)
     c.pin("Metal1", -1.0, ntap[3] - RING, 1.0, ntap[3], "vdd")
     c.pin("Metal1", -1.0, ptap[1], 1.0, ptap[1] + RING, "vss")
 

@@ -7,8 +7,9 @@ DRAWN_GDS := $(DRAWN:%=build/gds/%.gds)
 DRAWN_EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 DRAWN_MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: layout
+.PHONY: layout gds
 layout: $(DRAWN_MERGED)
+gds: $(DRAWN_GDS)
 
 $(DRAWN_GDS) &: $(wildcard layout/*.py)
 	klayout -zz -r layout/core.py -rd cells=$(subst $(space),$(comma),$(strip $(DRAWN))) -rd out=build/gds

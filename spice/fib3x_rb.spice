@@ -5,7 +5,7 @@
 * off reports
 * each pmos replica (in fib3x_sw) shares its switch's source and gate and is read against a
 * sink that the off request turns on, so its drain falls only once the switch no longer conducts
-xk7 y7 tan vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xk7 y7 tan vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ discharges y7 within a few ns at ss cold, where its gate has 0.1 V of overdrive
 xcy7 y7 vss cap_cmim w=1.9u l=1.9u      $ 5.4 fF, so the s7 gate edge cannot kick y7 below vss; the least mim whose top plate meets TM1.a
 xe7 pa y7 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xe2 pa g2 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ s2 off once its gate is below an hv threshold
@@ -16,7 +16,7 @@ xua pa ta vin vin sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u 
 xia pa zan vin vss fib3x_invhv wn=0.5u wp=1u
 xia2 zan za vin vss fib3x_invlv wn=0.3u wp=0.6u
 
-xk4 y4 tbn vss vss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xk4 y4 tbn vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcy4 y4 vss cap_cmim w=1.9u l=1.9u
 xe4 pb y4 vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xub pb tb vin vin sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u

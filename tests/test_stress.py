@@ -545,3 +545,10 @@ def test_ngspice_error_fails(monkeypatch, tmp_path, capsys):
     stand_in(monkeypatch, tmp_path, libraries=("cornerMOSlv.lib mos_tt",))
     assert stress.main(["--top", str(CASES / "standin_top.spice")]) == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+def test_levels_hold_the_core_schematic_of_leaves():
+    netlist = None
+    for path in stress.LEVELS:
+        netlist = measure.parse_netlist(stress.top_text(path), path.name, into=netlist)
+    assert {"fib3x", "fib3x_core"} <= set(netlist.subckts)
