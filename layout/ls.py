@@ -52,8 +52,8 @@ class Leaf(Cell):
         """A contacted poly pad at one end of a gate finger; returns its centre."""
         gx1, gy1, gx2, gy2 = gate
         xc = (gx1 + gx2) / 2
-        x1 = max(gx1, xc - 0.3) if x1 is None else x1
-        x2 = min(gx2, xc + 0.3) if x2 is None else x2
+        x1 = xc - 0.15 if x1 is None else x1
+        x2 = xc + 0.15 if x2 is None else x2
         if side == "top":
             y1, y2 = gy2 - 0.01, gy2 + 0.3
             yc = gy2 + 0.15
@@ -142,29 +142,28 @@ def draw(ly):
         for low, high in zip(chain.gates_of(net), latch_n.gates_of(net)):
             c.box("GatPoly", low[0], low[3] - 0.01, low[2], high[1] + 0.01)
 
-    # nand latch pmos in abab, a dummy at each end
-    y_p = 8.0
-    latch_p = Row(c, "pmosHV", -2.79, y_p, 1.0, PMOS_L,
-                  ["vdd", "vdd", "vdd", "sn", "q", "qb", "vdd", "rn", "qb", "q", "vdd", "vdd", "vdd"])
+    # keepers, drains inward
+    y_k = 7.6
+    keepers = [Row(c, "pmosHV", -5.91, y_k, 0.15, KEEPER_L, ["vdd", "vss", "sn"]),
+               Row(c, "pmosHV", 0.29, y_k, 0.15, KEEPER_L, ["rn", "vss", "vdd"])]
 
     # restore pair sharing vdd, dummies apart
-    y_r = 10.0
+    y_r = 8.7
     restore = Row(c, "pmosHV", -1.47, y_r, 0.5, PMOS_L, ["sn", "qb", "vdd", "q", "rn"])
     restore_dummies = [Row(c, "pmosHV", -2.95, y_r, 0.5, PMOS_L, ["vdd", "vdd", "vdd"]),
                        Row(c, "pmosHV", 0.89, y_r, 0.5, PMOS_L, ["vdd", "vdd", "vdd"])]
 
-    # keepers, drains inward
-    y_k = 11.3
-    keepers = [Row(c, "pmosHV", -5.91, y_k, 0.15, KEEPER_L, ["vdd", "vss", "sn"]),
-               Row(c, "pmosHV", 0.29, y_k, 0.15, KEEPER_L, ["rn", "vss", "vdd"])]
-    pmos = [latch_p, restore] + restore_dummies + keepers
+    # nand latch pmos in abab, a dummy at each end
+    y_p = 10.05
+    latch_p = Row(c, "pmosHV", -2.79, y_p, 1.0, PMOS_L,
+                  ["vdd", "vdd", "vdd", "sn", "q", "qb", "vdd", "rn", "qb", "q", "vdd", "vdd", "vdd"])
 
     # one pSD over all pmos rows, which closes the notches between them (pSD.b)
-    c.box("pSD", -6.09, y_p - 0.4, 5.21, y_k + 0.625)
+    c.box("pSD", -6.09, y_k - 0.325, 5.21, y_p + 1.4)
 
     # rings, wells and thick oxide
     ptap = (-7.57, -2.89, 7.57, 5.24)
-    ntap = (-7.04, 6.54, 6.24, 12.64)
+    ntap = (-7.04, 6.54, 6.24, 12.24)
     c.ring(*ptap, implant="pSD")
     c.ring(*ntap)
     nwell = (ntap[0] - 0.65, ntap[1] - 0.65, ntap[2] + 0.65, ntap[3] + 0.65)
@@ -224,7 +223,7 @@ def draw(ly):
         c.column(x, box[3], y_link + COLUMN / 2)
         c.link(y_link, x, xh)
         c.stack(x, y_sn)
-    x_sn, x_rn = -1.32, 0.44
+    x_sn, x_rn, x_q, x_qb = -1.32, 0.44, 2.2, -3.08
     c.hwire("Metal3", -3.92 - 0.145, 3.92 + 0.145, y_sn, WIRE)
     rn = latch_n.gates_of("rn")
     x, y = c.head(rn[0], "bottom", rn[0][0], rn[1][2])
@@ -249,6 +248,8 @@ def draw(ly):
             c.drop(x, yh, y)
             c.via1(x, y)
             xs.append(x)
+        if net == "qb":
+            xs.append(x_qb)
         c.track(y, xs)
     for x, box in strips(n2[::2], "vss"):
         c.column(x, box[3], y_vss_high)
@@ -258,84 +259,81 @@ def draw(ly):
         outer = max((s for s, _ in row.strips_of("vss")), key=abs)
         c.box("Metal1", min(x, outer) - 0.15, y - 0.15, max(x, outer) + 0.15, y + 0.15)
 
-    # below the latch pmos
-    for x, box in latch_p.strips_of("vdd"):
-        c.column(x, y_vdd_low, box[1])
-    for g in latch_p.gates_of("vdd"):
-        x, y = c.head(g, "bottom")
-        outer = x - 0.44 if x < 0 else x + 0.44
-        c.box("Metal1", min(x, outer) - 0.15, y - 0.15, max(x, outer) + 0.15, y + 0.15)
-    for net in ("sn", "rn"):
-        (g,) = latch_p.gates_of(net)
-        x, y = c.head(g, "bottom")
-        c.column(x, y, y + 0.63)
-        c.stack(x, y + 0.63)
-
-    # qb rises left of sn, which keeps it away from rn
-    x_qb, y_qb_low = -2.2, 7.25
-    (g,) = latch_p.gates_of("qb")
-    x, y = c.head(g, "bottom")
-    c.drop(x, y, y_qb_low)
-    c.via1(x, y_qb_low)
-    (x_strip, box), = latch_p.strips_of("qb")
-    c.column(x_strip, y_qb_low, box[1])
-    c.via1(x_strip, y_qb_low)
-    c.via2(x_qb, y_qb_low)
-    c.track(y_qb_low, [x_qb, x_strip])
-
-    # above the latch pmos
-    (x_strip, box), = latch_p.strips_of("q")
-    (g,) = latch_p.gates_of("q")
-    x_q, y_head = c.head(g, "top")
-    y_top = box[3] + 0.18 + COLUMN / 2
-    c.column(x_strip, box[3], y_top)
-    c.link(y_top, x_strip - COLUMN / 2, x_q)
-    c.stack(x_q, y_head)
-
-    # restore gates from below
-    (g,) = restore.gates_of("q")
-    x, y = c.head(g, "bottom")
-    c.box("Metal1", x - 0.15, y_top, x + 0.15, y + 0.15)
-    (g,) = restore.gates_of("qb")
-    x, y_xps = c.head(g, "bottom")
-    c.box("Metal1", x_qb - 0.105, y_xps - 0.15, x + 0.15, y_xps + 0.15)
-    c.stack(x_qb, y_xps)
-
-    # restore and keeper drains
-    y_drain = y_r + 0.25
-    for net, x_net in (("sn", x_sn), ("rn", x_rn)):
-        (x, low), = restore.strips_of(net)
-        (_, high), = strips(keepers, net)
-        c.column(x, low[3], high[1])
-        c.stack(x, y_drain)
-    (x, box), = restore.strips_of("vdd")
-    c.column(x, box[3], y_vdd_high)
-    for row in restore_dummies:
-        (g,) = row.gates_of("vdd")
-        x, y = c.head(g, "top")
-        xs = [s for s, _ in row.strips_of("vdd")]
-        c.box("Metal1", min(xs) - 0.08, y - 0.15, max(xs) + 0.08, y + 0.15)
-        for s, box in row.strips_of("vdd"):
-            c.column(s, box[3], y)
-        c.column(max(xs, key=abs), y, y_vdd_high)
-
-    # keepers: vss gates from the ptap ring on metal3
+    # keepers: vss gates from the ptap ring on metal3, vdd to the ring below
     for row, x in ((keepers[0], -5.0), (keepers[1], 4.1)):
         (g,) = row.gates_of("vss")
-        _, y = c.head(g, "top", x - 0.15, x + 0.15)
+        _, y = c.head(g, "bottom", x - 0.15, x + 0.15)
         c.stack(x, y)
         c.stack(x, y_vss_high + RING / 2)
         c.riser(x, y_vss_high + RING / 2, y)
         (s, box), = row.strips_of("vdd")
-        c.column(s, box[3], y_vdd_high)
+        c.column(s, y_vdd_low, box[1])
+
+    # keeper drain, restore drain and latch gate on one metal1 column each
+    y_land = y_k + 0.15
+    for net in ("sn", "rn"):
+        (x, low), = strips(keepers, net)
+        (g,) = latch_p.gates_of(net)
+        _, y = c.head(g, "bottom")
+        c.column(x, low[1], y)
+        c.stack(x, y_land)
+
+    # restore gates from below, on metal2 to the q and qb risers
+    for net, x_riser in (("qb", x_qb), ("q", x_q)):
+        (g,) = restore.gates_of(net)
+        x, y = c.head(g, "bottom")
+        c.via1(x, y)
+        c.track(y, [x, x_riser])
+        c.via2(x_riser, y)
+    for row in restore_dummies:
+        (g,) = row.gates_of("vdd")
+        x, y = c.head(g, "bottom")
+        xs = [s for s, _ in row.strips_of("vdd")]
+        c.box("Metal1", min(xs) - 0.08, y - 0.15, max(xs) + 0.08, y + 0.15)
+        for s, box in row.strips_of("vdd"):
+            c.column(s, y_vdd_low, box[1])
+
+    # latch vdd through the restore row
+    y_jog = y_r + 0.5 + COLUMN / 2
+    (x, box), = restore.strips_of("vdd")
+    c.column(x, y_vdd_low, box[1])
+    for s, box in latch_p.strips_of("vdd"):
+        c.column(s, y_jog, box[1])
+    c.link(y_jog, -0.44 - COLUMN / 2, COLUMN / 2)
+    c.link(y_jog, -2.80 - COLUMN / 2, -1.76 + COLUMN / 2)
+    c.link(y_jog, 1.04 - COLUMN / 2, 2.64 + COLUMN / 2)
+    for g in latch_p.gates_of("vdd"):
+        x, y = c.head(g, "bottom")
+        outer = x - 0.44 if x < 0 else x + 0.44
+        c.box("Metal1", min(x, outer) - 0.15, y - 0.15, max(x, outer) + 0.15, y + 0.15)
+
+    # qb gate and drain of the latch, under it
+    (g,) = latch_p.gates_of("qb")
+    x, y_qb_low = c.head(g, "bottom")
+    c.via1(x, y_qb_low)
+    (x_strip, box), = latch_p.strips_of("qb")
+    c.column(x_strip, y_qb_low, box[1])
+    c.via1(x_strip, y_qb_low)
+    c.track(y_qb_low, [x_qb, x_strip])
+    c.via2(x_qb, y_qb_low)
+
+    # q drain to its gate over the latch
+    (x_strip, box), = latch_p.strips_of("q")
+    (g,) = latch_p.gates_of("q")
+    x, y = c.head(g, "top")
+    y_head = box[3] + 0.18 + COLUMN / 2
+    c.column(x_strip, box[3], y_head)
+    c.box("Metal1", x_strip - COLUMN / 2, y - 0.15, x_q + 0.105, y_head + COLUMN / 2)
+    c.stack(x_q, y)
+    y_head = y
 
     # risers
-    c.riser(x_sn, y_sn, y_drain)
-    c.riser(x_rn, y_rn_low, y_drain)
+    c.riser(x_sn, y_sn, y_land)
+    c.riser(x_rn, y_rn_low, y_land)
     c.via2(x_q, y_q)
     c.riser(x_q, y_q, y_head)
     c.via2(x_qb, y_qb)
-    c.riser(x_qb, y_qb, y_xps)
+    c.riser(x_qb, y_qb, y_qb_low)
 
     # ports
     for net, x in (("in", x_in), ("inb", x_inb), ("rst", x_rst)):

@@ -67,12 +67,14 @@ def case_deck(case):
     signals = {name: signal for name, signal in (MEASURE["defaults"] | case["signals"]).items()
                if name not in case.get("drop", [])}
     lines = [f"overlap measurement case {case['name']}", ".param iout=0", ".csparam load={iout}"]
+    # s7 sits in the switch leaf of the core, as in the design
+    lines += [".subckt fakesw vout t2 g7", S7, ".ends fakesw"]
     lines.append(".subckt fakecore vin vout t2")
     for node in CORE_NODES:
         if node in signals:
             lines += source(node, signals[node])
     if case.get("s7", True):
-        lines.append(S7)
+        lines.append("xsw vout t2 g7 fakesw")
     lines += [".ends fakecore", "xcore vin vout t2 fakecore"]
     for node in TOP_NODES:
         if node in signals:
