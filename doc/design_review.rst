@@ -150,3 +150,8 @@ Findings
      - low
      - None yet; a wider SB costs area and leakage only.
      - ``benches/blocks/bypass.sp``. Open until the extracted core shows its drop.
+
+Extraction
+----------
+
+With the core drawn and extracted (doc/layout.md), the first read-back leaf slowed the off reports 2.5 times at ss_cold, the phases outlasted half a clock period and VOUT collapsed. The read-back leaf was redrawn compact and its report sinks widened to 1 um, after which the phase changes at ss_cold take 23 to 24 ns, as on the schematic. The loaded power-up at ss_cold (startup_loaded) no longer leaves VOUT = VIN once extracted, because the HV latches and buffers on VOUT switch below threshold there and the drawn node wiring slows each edge to about 1 us. It stays open in signoff/pending (doc/failures.md). Every other row met before drawing is met on the extracted core in the extracted run (README).

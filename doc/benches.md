@@ -16,10 +16,15 @@ The load and no-load testbenches start in the running state, in phase B 20 ns be
 A window is the last 4 clock periods of the run, from a rising CLK edge. It counts as settled when its mean VOUT lies within 0.5 mV of the mean of the 4 periods before it. An unsettled window, or a run that ended before its stop time, prints no figure, so every row of the testbench fails. The efficiency counts the clock input's power as input power: the charge that the CLK pin takes on its rising edges (read by a 0 V source in series with the pin), times VIN.
 
 ## Start-up
-The start-up testbench ramps VIN in 100 ns, raises EN at 0.3 us once SB has brought VOUT to VIN, parks the converter for 1 us from 9.5 us and enables it again at 10.5 us until 12 us. The loaded testbench powers up with EN following VIN and 50 uA on VOUT, parks from 15 us and enables again from 16 us to 23 us. Each burst counts from the later of its EN edge and VIN reaching 90 %. It must end settled (the last 8 periods within 2 mV of the 8 before), above 2.75 VIN unloaded (2.5 VIN loaded), with the S7 gate falling through half the burst's final VOUT in each of its last 8 periods, and it must cross 90 % of its own final value before its end (t90 is 0 when VOUT already stands above it at the burst's start). A burst counts only when every check has passed, and t90_us is the slower burst. Since a park leaves VOUT up, the second burst mainly shows that the pump restarts. Under load it also recovers the droop of the park.
+The start-up testbench ramps VIN in 100 ns, raises EN at 0.3 us once SB has brought VOUT to VIN, parks the converter for 1 us from 11.5 us and enables it again at 12.5 us until 14 us. The loaded testbench powers up with EN following VIN and 50 uA on VOUT, parks from 15 us and enables again from 16 us to 23 us. Each burst counts from the later of its EN edge and VIN reaching 90 %. It must end settled (the last 8 periods within 2 mV of the 8 before), above 2.75 VIN unloaded (2.5 VIN loaded), with the S7 gate falling through half the burst's final VOUT in each of its last 8 periods, and it must cross 90 % of its own final value before its end (t90 is 0 when VOUT already stands above it at the burst's start). A burst counts only when every check has passed, and t90_us is the slower burst. Since a park leaves VOUT up, the second burst mainly shows that the pump restarts. Under load it also recovers the droop of the park.
 
 ## Stress
 The stress testbench lists every sg13_hv and sg13_lv device of the flattened netlist with its four terminals, saves only those nets, and simulates the whole converter at 1.1 V with no load: power-up, EN at 0.2 us, steady state, a park from 6 us to 7 us and a re-enable until 8.5 us. It prints the largest voltage between any two terminals of any device of each kind, the largest forward bias of any bulk junction, and in its log the device, terminal pair and time of each worst value and the worst forward bias of each well. It runs at reltol 1e-5, because at 1e-3 the integrator overshoots the dip of a floating node inside a flip-flop by about 60 mV and at 1e-4 by about 20 mV, which is the size of the margin at 1.1 V (doc/failures.md).
+
+## Leaf testbenches
+The drawn leaves of the core have one testbench each in benches/leaf, run by signoff/fib3x_core.toml on the extracted leaf at tt, ss_cold and ff_hot: rb_trip sweeps VOUT from 0.3 V below VIN to 0.6 V above it and prints where the bypass comparator releases SB, sw_ron drives 1 mA through S7 with its gate at 0 and VOUT at 3 VIN, ls_delay prints the slower of the level shifter's set and reset delays at VOUT = 3 VIN, and drv_delay the slower edge of the S7 gate from qa with S7's gate as load. tests/test_leaf.py holds each measurement to stand-ins with known answers.
+
+The load testbench no longer reads S7's current, since the extracted netlists renumber their devices. It fails when VOUT averages below VIN.
 
 ## Block testbenches
 `make blocks` runs the decks in benches/blocks through scripts/blocksim.py at the corners that the design review names: the level shifter into the S7 gate (ls.sp), the latch power-up under the rail reset (ls_powerup.sp), the power stage with the logic replaced by sources (overlap.sp, the read-back delays and break-before-make), the bypass comparator and SB (bypass.sp), and the synchroniser (ctrl.sp, ctrl_running.sp). `make crossings` runs each block's shortest testbench once at the crossings of benches/crossings.toml (below).

@@ -70,3 +70,12 @@ With every device of the project's own circuits within the limit, stress_lv at s
 3. Other storage cells of the kit were tried in the same block deck at ss_cold and 1.1 V, with the park and re-enable of the stress testbench: sg13g2_dfrbpq_2 reached 1.325 V, sg13g2_dfrbp_1 1.322 V, and a flip-flop of sg13g2_dllrq_1 and sg13g2_dlhq_1 latches 1.331 V.
 
 The kit's storage cells leave about 0.2 V of dip on their floating inner nodes, which the 0.22 V between 1.1 V and 1.32 V does not hold at ss and -20 C. stress_lv stays in signoff/pending. A synchroniser of the project's own transistors, whose inner nodes can be ordered as in the phase generator, would take the logic out of the kit's standard cells that the logic flow expects.
+
+## Read-back too slow once extracted
+With the first drawn read-back leaf, at ss_cold and 0.9 V, the self-timed phase changes took about 45 ns, longer than half the 80 ns clock period, so the phase generator skipped CLK edges and VOUT fell through the load testbench (2.22 V and falling) and start-up did not settle. The extracted netlist showed the cause: the off report of S7 took 21 ns against 9 ns on the schematic, because its replica node y7 carried 5.4 fF of MIM and 5.7 fF of wiring and was discharged by a 0.5 um sink with 0.1 V of overdrive, and pa, pb, zan and zbn each carried 9 to 14 fF of a 27-track routing channel. The read-back leaf was redrawn with each group local (1 to 4 fF on each report net), and the sinks xk7 and xk4 were widened to 1 um. The phase change now takes 23 to 24 ns at ss_cold, as on the schematic.
+
+## Small MIM top plates
+The kit's cmim PCell draws a TopMetal1 top plate of 1.26 um for capacitors up to about 2 um, narrower than TM1.a allows, and a strap of the least TopMetal1 width cannot leave a 1.5 um MIM without passing within 0.6 um of it (MIM.e). The 3.4 fF capacitors on y7 and y4 became 1.9 um squares (5.4 fF), with TopMetal1 drawn over the whole MIM less 0.12 um and carried out at that width.
+
+## Loaded power-up at ss_cold with the core extracted
+With the core extracted, startup_loaded at ss_cold and 0.9 V leaves VOUT at 0.893 V for the whole 15 us burst (6.85 us to 90 % on the schematic). With 50 uA drawn through SB, VOUT stays at VIN, and the level-shifter latches and HV buffers supplied from it switch below threshold. Each of their edges then takes about 1 us, limited by the drawn wiring of the latch and buffer nodes (q and qb 5.4 fF, h7b and h4b 5.7 fF), where the schematic had none, and the pump cannot deliver the load at that rate. No fix was tried in this round; the row stays in signoff/pending.
