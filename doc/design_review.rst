@@ -1,7 +1,7 @@
 Design review of fib3x
 ======================
 
-The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), and the revised plan was reviewed again (R8 to R11). C1 to C3 and N1 to N5 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone of commit 43d13ac on 2026-12-24. Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
+The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), and the revised plan was reviewed again (R8 to R11). C1 to C3 and N1 to N5 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs, except in the section Extraction, whose figures come from the core extracted. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone of commit 43d13ac on 2026-12-24. Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
 
 Findings
 --------
@@ -154,4 +154,4 @@ Findings
 Extraction
 ----------
 
-With the core drawn and extracted (doc/layout.md), the first read-back leaf slowed the off reports 2.5 times at ss_cold, the phases outlasted half a clock period and VOUT collapsed. The read-back leaf was redrawn compact and its report sinks widened to 1 um, after which the phase changes at ss_cold take 23 to 24 ns, as on the schematic. The loaded power-up at ss_cold (startup_loaded) no longer leaves VOUT = VIN once extracted, because the HV latches and buffers on VOUT switch below threshold there and the drawn node wiring slows each edge to about 1 us. It stays open in signoff/pending (doc/failures.md). Every other row met before drawing is met on the extracted core in the extracted run (README).
+With the core drawn and extracted (doc/layout.md), the first read-back leaf slowed the off reports 2.5 times at ss_cold, the phases outlasted half a clock period and VOUT collapsed. The read-back leaf was redrawn compact and its report sinks widened to 1 um, after which the phase changes at ss_cold take 23 to 24 ns, as on the schematic. The loaded power-up at ss_cold (startup_loaded) no longer leaves VOUT = VIN once extracted, because the HV latches and buffers on VOUT switch below threshold there and the drawn node wiring slows each edge to about 1 us. It stays open in signoff/pending (doc/failures.md). Every other row met before drawing is met on the extracted core in the extracted run (README), the whole ``.ci/run`` on a clean clone of commit bbf5bd2 on 2026-12-24.

@@ -14,7 +14,8 @@ LAYERS = {
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
     "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
-    "Metal4.pin": (50, 2), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "Metal4.pin": (50, 2), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
     "Metal4.text": (50, 25),
 }
@@ -23,7 +24,6 @@ LAYERS = {
 CONT = 0.16          # Cnt.a
 CONT_SP = 0.18       # Cnt.b
 POLY_ENC_CONT = 0.07 # Cnt.c
-M1_ENC_CONT = 0.0    # Cnt (Metal1 may end flush on two sides; 0.05 kept on the ends below)
 VIA = 0.19           # V1.a
 VIA_SP = 0.22        # V1.b
 M_ENC_VIA = 0.05     # M1.c1/M2.c1 on the ends

@@ -173,7 +173,10 @@ def draw(ly):
     y_vss_low = ptap[1] + RING
     y_vss_high = ptap[3] - RING
     y_vdd_low = ntap[1] + RING
-    y_vdd_high = ntap[3] - RING
+
+    # metal3 risers; each slow node keeps clear of the output that swings against it
+    # (sn of q, rn of qb), so q runs right of rn and qb left of sn
+    x_sn, x_rn, x_q, x_qb = -1.32, 0.44, 2.2, -3.08
 
     # below the chains
     for x, box in strips(n1, "vss"):
@@ -223,7 +226,6 @@ def draw(ly):
         c.column(x, box[3], y_link + COLUMN / 2)
         c.link(y_link, x, xh)
         c.stack(x, y_sn)
-    x_sn, x_rn, x_q, x_qb = -1.32, 0.44, 2.2, -3.08
     c.hwire("Metal3", -3.92 - 0.145, 3.92 + 0.145, y_sn, WIRE)
     rn = latch_n.gates_of("rn")
     x, y = c.head(rn[0], "bottom", rn[0][0], rn[1][2])
@@ -297,11 +299,14 @@ def draw(ly):
     y_jog = y_r + 0.5 + COLUMN / 2
     (x, box), = restore.strips_of("vdd")
     c.column(x, y_vdd_low, box[1])
+    tops = [s for s, _ in latch_p.strips_of("vdd")]
     for s, box in latch_p.strips_of("vdd"):
         c.column(s, y_jog, box[1])
-    c.link(y_jog, -0.44 - COLUMN / 2, COLUMN / 2)
-    c.link(y_jog, -2.80 - COLUMN / 2, -1.76 + COLUMN / 2)
-    c.link(y_jog, 1.04 - COLUMN / 2, 2.64 + COLUMN / 2)
+    centre = min(tops, key=abs)
+    c.link(y_jog, x - COLUMN / 2, centre + COLUMN / 2)
+    for row, side in zip(restore_dummies, (-1, 1)):
+        xs = [s for s, _ in row.strips_of("vdd")] + [s for s in tops if s * side > 0]
+        c.link(y_jog, min(xs) - COLUMN / 2, max(xs) + COLUMN / 2)
     for g in latch_p.gates_of("vdd"):
         x, y = c.head(g, "bottom")
         outer = x - 0.44 if x < 0 else x + 0.44
@@ -320,12 +325,11 @@ def draw(ly):
     # q drain to its gate over the latch
     (x_strip, box), = latch_p.strips_of("q")
     (g,) = latch_p.gates_of("q")
-    x, y = c.head(g, "top")
-    y_head = box[3] + 0.18 + COLUMN / 2
-    c.column(x_strip, box[3], y_head)
-    c.box("Metal1", x_strip - COLUMN / 2, y - 0.15, x_q + 0.105, y_head + COLUMN / 2)
-    c.stack(x_q, y)
-    y_head = y
+    _, y_head = c.head(g, "top")
+    y_clear = box[3] + 0.18 + COLUMN / 2
+    c.column(x_strip, box[3], y_clear)
+    c.box("Metal1", x_strip - COLUMN / 2, y_head - 0.15, x_q + 0.105, y_clear + COLUMN / 2)
+    c.stack(x_q, y_head)
 
     # risers
     c.riser(x_sn, y_sn, y_land)

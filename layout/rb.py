@@ -27,17 +27,10 @@ TRACK = {"r": 1, "n2c": 1}
 LONG = {"rst": 1.24, "vout": N_PAD}
 
 # layers the kit's table leaves out
-VIA4 = (66, 0)
-TOP_VIA = (125, 0)
 
 
 def box(c, layer, x1, y1, x2, y2):
-    if isinstance(layer, tuple):
-        li = c.ly.layer(*layer)
-        c.cell.shapes(li).insert(kit.db.Box(kit.um(min(x1, x2)), kit.um(min(y1, y2)),
-                                            kit.um(max(x1, x2)), kit.um(max(y1, y2))))
-    else:
-        c.box(layer, x1, y1, x2, y2)
+    c.box(layer, x1, y1, x2, y2)
 
 
 def cut(c, layer, x, y, size=0.19):
@@ -59,14 +52,14 @@ def stack(c, x, y, bottom, top):
     """Vias from one metal up to another at a point, on pads of the least area between.
     Topmetal1 itself is left to the caller, as TM1.a makes it wide."""
     metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-    cuts = ["Via1", "Via2", "Via3", VIA4, TOP_VIA]
+    cuts = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
     lo, hi = metals.index(bottom), metals.index(top)
     if lo == 0:
         pad(c, "Metal1", x, y, 0.15)
     for k in range(lo, hi):
         upper = metals[k + 1]
         if upper == "TopMetal1":
-            cut(c, TOP_VIA, x, y, 0.42)
+            cut(c, "TopVia1", x, y, 0.42)
             pad(c, "Metal5", x, y, 0.31)
         else:
             cut(c, cuts[k], x, y)

@@ -11,8 +11,11 @@ DRAWN_MERGED := $(DRAWN:%=build/merged/%.spice)
 layout: $(DRAWN_MERGED)
 gds: $(DRAWN_GDS)
 
+# the kit's PCell library writes its preprocessed modules to a fixed name in the temporary
+# folder and deletes them, so two runs at once (fault copies) need folders of their own
 $(DRAWN_GDS) &: $(wildcard layout/*.py)
-	klayout -zz -r layout/core.py -rd cells=$(subst $(space),$(comma),$(strip $(DRAWN))) -rd out=build/gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/core.py -rd cells=$(subst $(space),$(comma),$(strip $(DRAWN))) -rd out=build/gds; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # magic's extraction gives one device a finger; the merged netlist is the one simulated
 $(DRAWN_EXTRACTED) &: $(DRAWN_GDS) $(DRAWN:%=spice/%.spice) layout/extract.toml

@@ -52,22 +52,22 @@ def device(words, where):
 
 
 def merge(text, source="netlist"):
-    lines = text.splitlines()
     out = []
+    ends = None
     groups = {}
     order = []
     seen_subckt = False
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(text.splitlines(), 1):
         where = f"{source}:{number}"
         words = line.split()
         if line.startswith("+"):
             raise NetlistError(f"{where}: continuation lines are not read")
         if words and words[0].lower() == ".subckt":
             seen_subckt = True
+        if words and words[0].lower() == ".ends":
+            ends = len(out)
         if not words or words[0][0] not in "xX" or len(words) < 6 or words[5].lower() not in MOS_MODELS:
             out.append(line)
-            if words and words[0].lower() == ".ends":
-                out[-1:-1] = [None]
             continue
         mos = device(words, where)
         if mos["d"] == mos["g"] == mos["s"] == mos["b"]:
@@ -80,7 +80,7 @@ def merge(text, source="netlist"):
         groups[key].append(mos)
     if not seen_subckt:
         raise NetlistError(f"{source}: no .subckt line")
-    if None not in out:
+    if ends is None:
         raise NetlistError(f"{source}: no .ends line")
 
     merged = []
@@ -99,8 +99,7 @@ def merge(text, source="netlist"):
                   f"ad={total['ad']:.6g}", f"as={total['as']:.6g}", f"pd={total['pd']:.6g}", f"ps={total['ps']:.6g}"]
         fields += [f"{name}={text}" for name, text in first["rest"].items()]
         merged.append(" ".join(fields))
-    at = out.index(None)
-    return "\n".join(out[:at] + merged + out[at + 1:]) + "\n"
+    return "\n".join(out[:ends] + merged + out[ends:]) + "\n"
 
 
 def main(argv):

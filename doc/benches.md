@@ -45,17 +45,17 @@ Each block's shortest testbench was run once at four crossings that the sign-off
 Every block works at every crossing, and the break-before-make holds with at least 0.6 V of margin on every top switch. Two results are misses of the testbench, not of a row. With 50 uA at the slow crossings, the overlap deck, which starts from zero, has not settled by its end, as the loaded start-up at ss_cold takes 6.8 us to reach 90 % (startup_loaded). At the fast crossing with the largest passives and 50 uA, the run stopped on "timestep too small" while the A off report rose at 4.385 us, with every node near its expected level; the same run with no load ran through. That stop is listed in signoff/pending.
 
 ## Time
-The last whole run (`.ci/run` on a clean clone of commit 6017fe4, with an empty HOME, 2026-12-24, schematic) took 1,854 s on eight cores from start to end, 1,730 s of it in the specification's runs, 120 s in the tests, and ended SIGNOFF OPEN with every figure of its table equal, to the digits printed, to those of the sign-off run of 43d13ac (README), whose circuits and decks it shares; that run took 1,984 s, and a third whole run, on a clean clone of commit b947df7, which changes only documents, took 1,701 s with the same table. signoff ran up to eight single-threaded ngspice runs at once, one a core, so each run's time from its deck to its last output is its CPU time to within the contention between the runs. The three stress runs print their transient analysis time (ngspice rusage), 959 s at ff_hot, 1,005 s at tt and 1,130 s at ss_cold, within 0.5 % of their wall times. Added up, the 27 runs took 11,278 s, or 3.1 core-hours, which on a machine of two cores would take about 1 h 35 min.
+The last whole run (`.ci/run` on a clean clone of commit bbf5bd2, with an empty HOME, 2026-12-24, core extracted) took 1,478 s on eight cores from start to end, 1,376 s of it in the specification's runs and 82 s in the tests, and ended SIGNOFF PASS for signoff/fib3x_core.toml (16 s, both planted faults included) and SIGNOFF OPEN for signoff/fibtripler.toml. signoff ran up to eight single-threaded ngspice runs at once, one a core, so each run's time from its deck to its last output, below, is its CPU time to within the contention between the runs. Added up, the 27 runs took 9,156 s, or 2.5 core-hours, which on a machine of two cores would take about 1 h 20 min.
 
 | Bench | Runs | Simulated | Time a run | CPU a simulated microsecond |
 |---|---|---|---|---|
-| load | 10 | 3.5 us | 134 to 152 s (146 s at tt, 27 C) | about 42 s |
-| noload | 1 | 3.2 us | 127 s | about 40 s |
-| startup | 11 | 12 us | 406 to 463 s (429 s at tt) | about 36 s |
-| startup_loaded | 2 | 23 us | 855 s (ff_hot), 909 s (ss_cold) | about 38 s |
-| stress | 3 | 8.5 us at reltol 1e-5 | 961 to 1,133 s (1,007 s at tt) | about 118 s |
+| load | 10 | 3.5 us | 99 to 116 s (103 s at tt, 27 C) | about 30 s |
+| noload | 1 | 3.2 us | 95 s | about 30 s |
+| startup | 11 | 14 us | 396 to 438 s (397 s at tt) | about 29 s |
+| startup_loaded | 2 | 23 us | 607 s (ff_hot), 551 s (ss_cold) | about 25 s |
+| stress | 3 | 8.5 us at reltol 1e-5 | 687 to 832 s (745 s at tt) | about 88 s |
 
-The first circuit took about 230 s of CPU per simulated microsecond with its 836 transistors. The rebuilt circuit has 282 (doc/design.md), and its runs at reltol 1e-3 take 36 to 42 s per simulated microsecond with eight runs sharing the machine, and about 30 s alone (the start-up probe at tt, 4 us in 115 s, 2026-12-23). The stress testbench at reltol 1e-5 costs about three times as much as at 1e-3, which its accuracy needs (above). The runs of the stress and loaded start-up testbenches are the longest, and signoff starts them last, so they set the wall time.
+The extracted core keeps the schematic's 110 transistors, since its fingers are merged (doc/layout.md), and its wiring capacitors add nodes only where the schematic had them, so a whole run costs no more than on the schematic. The earlier schematic runs took 134 to 152 s a load run and 3.1 core-hours in all (commit 6017fe4); why these runs were faster was not traced.
 
 Each block's transistor count, from the netlists in spice/ (doc/design.md):
 

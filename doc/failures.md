@@ -78,4 +78,16 @@ With the first drawn read-back leaf, at ss_cold and 0.9 V, the self-timed phase 
 The kit's cmim PCell draws a TopMetal1 top plate of 1.26 um for capacitors up to about 2 um, narrower than TM1.a allows, and a strap of the least TopMetal1 width cannot leave a 1.5 um MIM without passing within 0.6 um of it (MIM.e). The 3.4 fF capacitors on y7 and y4 became 1.9 um squares (5.4 fF), with TopMetal1 drawn over the whole MIM less 0.12 um and carried out at that width.
 
 ## Loaded power-up at ss_cold with the core extracted
-With the core extracted, startup_loaded at ss_cold and 0.9 V leaves VOUT at 0.893 V for the whole 15 us burst (6.85 us to 90 % on the schematic). With 50 uA drawn through SB, VOUT stays at VIN, and the level-shifter latches and HV buffers supplied from it switch below threshold. Each of their edges then takes about 1 us, limited by the drawn wiring of the latch and buffer nodes (q and qb 5.4 fF, h7b and h4b 5.7 fF), where the schematic had none, and the pump cannot deliver the load at that rate. No fix was tried in this round; the row stays in signoff/pending.
+With the core extracted, startup_loaded at ss_cold and 0.9 V leaves VOUT at 0.893 V for the whole 15 us burst (6.85 us to 90 % on the schematic). With 50 uA drawn through SB, VOUT stays at VIN, and the level-shifter latches and HV buffers supplied from it switch below threshold. Each of their edges then takes about 1 us, limited by the drawn wiring of the latch and buffer nodes (q 5.9 fF, qb 5.1 fF, h7b and h4b 5.7 fF), where the schematic had none, and the pump cannot deliver the load at that rate. No fix was tried in this round; the row stays in signoff/pending.
+
+## Level shifter slower once drawn
+The first drawn level shifter put 11.3 fF of wiring on q, 7.8 fF on qb and 4.6 to 5.8 fF on sn and rn, with 2 to 3 fF between sn and q and between q and qb, and its set and reset delay at ss_cold rose from 1.89 ns (schematic) to 3.11 ns, over the leaf's own 3 ns limit. The PMOS rows were restacked so that sn and rn rise only to their keeper drains, the two ends of sn were joined once on a minimum-width line where no output runs, and the risers were ordered so that no slow node runs beside the output that swings against it. q now carries 5.9 fF, qb 5.1 fF, and the delay is 2.29 ns at ss_cold.
+
+## Running-state testbenches unsettled once extracted
+The extracted converter settles about 40 mV lower than the schematic, so the load testbench, which starts VOUT 0.29 V below 3 VIN, ended its window at tt and ss, 85 C, still falling by more than its 0.5 mV. It now starts 0.33 V below 3 VIN. The start-up testbench's first burst at ss_cold ended 2.009 mV above the burst's previous 8 periods, against 2 mV, and now runs 2 us longer (11.5 us).
+
+## Stress testbench without the core
+Once fib3x_core became a schematic of listed leaves, the netlist that signoff hands to the stress testbench no longer held it, and every stress run stopped on "subcircuit fib3x_core is not defined". The testbench now reads spice/fib3x_core.spice with the top level, as a level above the cells, and a test holds both levels to it.
+
+## Fault builds racing in the PCell library
+The kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary folder and deletes it after loading, so the two fault copies, built at once, took each other's file, and one build failed. Each layout build now runs KLayout with a temporary folder of its own.

@@ -7,11 +7,11 @@ The core is drawn as four leaf cells, each by its own module under layout/ and b
 | Leaf | Contents | Size | Area |
 |---|---|---|---|
 | fib3x_sw | S1 to S7, SB, the replicas of S7 and S4 | 38.0 x 15.4 um | 587 um2 |
-| fib3x_ls | one level-shifter channel, used twice | 15.7 x 16.5 um | 258 um2 |
+| fib3x_ls | one level-shifter channel, used twice | 15.7 x 16.1 um | 252 um2 |
 | fib3x_drv | LV drivers of S1, S3, S5, S6, HV buffers on VOUT and on t2 | 38.6 x 8.6 um | 330 um2 |
 | fib3x_rb | off and on reports, bypass comparator, rail detector, 5 MIM capacitors | 50.5 x 7.5 um | 377 um2 |
 
-The leaves add up to 1,810 um2 with both level shifters. Every leaf has zero errors in the kit's DRC deck and matches its schematic in LVS (signoff/fib3x_core.toml, which also holds one row measured on each leaf alone).
+The leaves add up to 1,798 um2 with both level shifters. Every leaf has zero errors in the kit's DRC deck and matches its schematic in LVS (signoff/fib3x_core.toml, which also holds one row measured on each leaf alone). Areas and checks are those of the extracted run (README), on commit bbf5bd2.
 
 ## Floorplan
 
@@ -19,7 +19,7 @@ fib3x_sw has two rows. The bottom row holds S2 in its own ptap ring, then S1, S3
 
 fib3x_drv is one row of three groups: the LV drivers in a vin well, the VOUT buffers in their own HV well, and the buffers supplied from t2 in a third well, since t2 swings from about VIN to above VOUT. Every group has its own guard rings.
 
-fib3x_ls has its NMOS in a ptap ring at the bottom and the PMOS in one VOUT well with its ntap ring above. fib3x_rb is one row of four groups (phase-A report, phase-B report, rail detector, comparator), each with its NMOS below its PMOS, and its MIM capacitors above their group on Metal5 and TopMetal1.
+fib3x_ls has its NMOS in a ptap ring at the bottom and the PMOS in one VOUT well with its ntap ring above, stacked from the ring as keepers, restore pair and latch, so that sn and rn rise only to their keeper drains. fib3x_rb is one row of four groups (phase-A report, phase-B report, rail detector, comparator), each with its NMOS below its PMOS, and its MIM capacitors above their group on Metal5 and TopMetal1.
 
 ## Matching
 
@@ -29,18 +29,18 @@ The level shifter's two pull-down chains (xns and xnsc against xnr and xnrc) are
 
 Each leaf is extracted by `signoff extract` with capacitance only. Magic gives one device for every finger, so `scripts/merge_fingers.py` joins the fingers of each transistor into one device with their widths, junction areas and perimeters added, and drops the dummies. The merged netlist keeps every capacitor and matches the schematic device for device (110 MOS), so a whole-circuit run costs what the schematic cost. The benches simulate these netlists with the schematic capacitors.
 
-Extracted wiring capacitance of the nets that matter, summed over the leaves (the estimated loads between leaves come on top):
+Extracted wiring capacitance of the nets that matter, summed over the leaves from `make layout` on commit bbf5bd2 (the estimated loads between leaves come on top):
 
 | Net | fF |
 |---|---|
 | t1 | 8.3 |
 | t2 | 17.5 |
-| VOUT | 63.5 |
+| VOUT | 63.6 |
 | S7 gate g7 | 7.5 |
 | S4 gate g4 | 9.0 |
 | S2 gate g2 | 5.5 |
 | SB gate gb | 18.2 |
 | y7, y4 (off-report replicas) | 2.3 each |
-| level-shifter q, qb | 5.4, 5.5 |
+| level-shifter q, qb | 5.9, 5.1 |
 
 The first cut of fib3x_rb spread the report nets over a channel of 27 tracks and put 5 to 15 fF on each. At ss_cold that made the off reports 2.5 times slower, the self-timed phases outlasted half a clock period, and VOUT collapsed (doc/failures.md, "Read-back too slow once extracted"). The compact fib3x_rb holds 1 to 4 fF on each of them.
