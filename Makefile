@@ -1,6 +1,6 @@
 CONFIG := signoff/fibtripler.toml
 
-.PHONY: all test load-tt blocks crossings signoff clean
+.PHONY: all test load-tt model-tt ctrl-bench ctrl-flow datasheet blocks crossings signoff clean
 all: ctrl layout
 
 comma := ,
@@ -14,6 +14,21 @@ test: all
 
 load-tt: all
 	signoff sim $(CONFIG) load --corner tt
+
+# the model against the whole circuit at the typical corner
+model-tt: all
+	signoff sim $(CONFIG) model --corner tt
+
+# the logic's bench in icarus, and its place and route by the kit's openroad flow
+ctrl-bench:
+	python3 benches/ctrl_bench.py
+
+ctrl-flow:
+	python3 benches/ctrl_flow.py
+
+# the datasheet's curves and waveforms, outside continuous integration (needs matplotlib)
+datasheet: all
+	python3 scripts/datasheet.py
 
 # block testbenches of the design review, at the conditions it names
 # every run goes on after a failure, so that each result is kept. a listed miss is a run that

@@ -5,10 +5,12 @@ fib3x into 50 uA from the running state
 * vout at the start, below 3 VIN, and the length of the run in clock periods
 .param vout_drop=0.33
 .csparam periods=44
+.param iout=50u
+.csparam iout={iout}
 
 .option method=gear reltol=1e-3
 
-iload vout 0 50u
+iload vout 0 {iout}
 
 .include benches/settle.inc
 
@@ -22,7 +24,7 @@ meas tran vout_min min v(vout) from=$&window_from to=$&window_to
 * a clock driver on vin supplies the charge that the clock input takes on each rising edge
 let pclk_mean = iclk_mean*v(vin)[0]
 let pin = -iin_mean*v(vin)[0] + pclk_mean
-let pout = vout_mean*50u
+let pout = vout_mean*iout
 let efficiency = 100*pout/pin
 let ripple = 1000*(vout_max - vout_min)
 let pclk_uw = 1e6*pclk_mean

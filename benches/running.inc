@@ -1,6 +1,7 @@
 * chip side of the load and no-load testbenches, started in the running state
 vin vin 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 39n 80n)
+.param clk_period=80n
+vclk clk_source 0 pulse(0 {vdd} {clk_period/4} 1n 1n {clk_period/2 - 1n} {clk_period})
 rclk clk_source clk 1k
 ven en_source 0 {vdd}
 ren en_source en 1k

@@ -1,10 +1,11 @@
 * whole clock periods from a rising clk edge; the window is the last 4 of them, and it
 * counts as settled once its mean is within 0.5 mV of the 4 periods before
+.csparam clk_period={clk_period}
 .control
 save v(vout) v(vin) i(vin) i(vclk_pin)
-let period = 80n
+let period = clk_period
 let window = 4
-let first_edge = 20.5n
+let first_edge = clk_period/4 + 0.5n
 let window_to = first_edge + periods*period
 let stop = window_to + 1n
 tran 0.2n $&stop uic

@@ -1,7 +1,7 @@
 Design review of fib3x
 ======================
 
-The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), and the revised plan was reviewed again (R8 to R11). C1 to C3 and N1 to N5 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs, except in the section Extraction, whose figures come from the core extracted. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone of commit 43d13ac on 2026-12-24. Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
+The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), the revised plan was reviewed again (R8 to R11), the drawn core was reviewed once extracted (E1 to E6), and the fixes proposed for it were reviewed before design work (F1 to F4). C1 to C3 and N1 to N5 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs, except in E1 to E6 and the section Extraction, whose figures come from the core extracted. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone of commit 43d13ac on 2026-12-24. Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
 
 Findings
 --------
@@ -34,7 +34,7 @@ Findings
      - ss and 85 C, 1.0 V, 50 uA: the current drawn from VOUT by the core and the dead time were left out of the VOUT budget.
      - medium
      - The load testbench prints iaux_ua beside vout_v. The core now draws 9.4 uA from VOUT at tt (21.3 uA in the first circuit).
-     - load at every corner (sign-off run): the lowest VOUT is 2.690 V at ss, 85 C, against the 2.65 V budget and the 2.6 V limit. The model with its IAUX term is not built yet.
+     - load at every corner (sign-off run): the lowest VOUT is 2.690 V at ss, 85 C, against the 2.65 V budget and the 2.6 V limit. The model carries IAUX and the on-time of each top switch (doc/design.md, "Model"), and model_agreement holds it within 3 % of the transistors at tt (README). Closed.
    * - R5
      - tt, 1.0 V, 50 uA: the overhead table left out the top-plate loss and booked VOUT-side charge at 1.1 times.
      - medium
@@ -151,7 +151,58 @@ Findings
      - None yet; a wider SB costs area and leakage only.
      - ``benches/blocks/bypass.sp``. Open until the extracted core shows its drop.
 
+   * - E1
+     - ss_cold, 0.9 V, 50 uA, EN following VIN, core extracted: near VOUT = VIN the S7 replica carries about 0.6 uA against its 5 uA sink, so the off report comes 3 ns after ta falls with g7 still at 0 V, S4 turns on while S7 conducts, and channel LSA takes a set before its reset has finished. With sn and rn both low the NAND latch holds qa = qb = VOUT and S4 and S7 on together from 0.59 to 1.27 us.
+     - high
+     - None yet. The off report must hold at every VOUT from VIN to 3 VIN (the replica read together with the gate level or the channel's buffered state), the on reports must be qualified by the channel's state, and a channel must not take a set while its reset is unfinished.
+     - The start-up testbenches must print the longest overlap of S4 and S7 and the longest time with sn and rn of one channel both low; they do not yet. Open, listed (handshake_vout_vin).
+   * - E2
+     - Same run, 2.6 to 4.0 us: S7 empties C2 into the load in every phase A, so t2, which supplies S2's buffer, reaches only 1.03 to 1.16 V and S2 gets about 1 V of gate drive. C1 charges to 0.12 to 0.16 V a phase and VOUT sits at VIN.
+     - high
+     - None yet. S2's gate must reach about 2 VIN from the first cycle whatever the load takes from C2, for example from a bootstrap kicked from VIN or a latch of its own in its supply's domain (F1 to F3 rule out the obvious ways).
+     - startup_loaded at ss_cold with the core extracted. Open, listed (startup_loaded, s2_startup_drive).
+   * - E3
+     - Power-up at 1.1 V, first phases B: S4's source junction on t1 is forward-biased by up to 1.16 V (N4) and, as the emitter of a vertical PNP, injects into the substrate beside the t2, VOUT and VIN wells, which have n-tap rings only.
+     - high
+     - None yet. VSS ptap guard rings around the t2 and VOUT wells of fib3x_sw and the HV well groups of fib3x_drv, and the junction's current limited so that its forward bias stays below about 0.6 V.
+     - stress with the junction's forward bias printed, and doc/layout.md naming each ring. Open, listed (guard_rings, s4_well_forward_bias).
+   * - E4
+     - The loaded start-up testbench applies its 50 uA sink from t = 0, so VOUT reaches -0.23 V and t2 -0.46 V before VIN has ramped.
+     - medium
+     - None yet. A load of kit transistors that needs VOUT to conduct, or the ideal sink switched on once VIN is up.
+     - startup_loaded with that load. Open.
+   * - E5
+     - fib3x_nolap, fib3x_ctrl and most nets between the drawn leaves carry no estimated wire load, while the self-timed loop at ss_cold runs within a few ns of half a clock period.
+     - medium
+     - None yet. One stated rule for every schematic net.
+     - Every row rerun with the loads. Open, listed (wire_loads).
+   * - E6
+     - On a fresh clone the README's first command stops because the drawn leaves are not built, and doc/layout.png is hard to read.
+     - low
+     - None yet. A first command that builds what it needs, and a plot of each leaf with a legend.
+     - Both README commands on a fresh clone with an empty HOME. Open, listed (first_command).
+   * - F1
+     - Holding S7 off while SB is on: phase A's on report reads g7, so the phase latch never leaves phase A and start-up deadlocks.
+     - high
+     - Not taken. A phase's on report must come from a switch that does turn on.
+     - startup at ss_cold once E2 is fixed. Open with E2.
+   * - F2
+     - Holding S7 off until t2 clears VOUT puts that margin across S7's drain junction in the VOUT well, which conducts tens to hundreds of uA from 0.9 V up.
+     - high
+     - Not taken.
+     - stress forward-bias print and startup_loaded. Open with E2.
+   * - F3
+     - ss_cold, VOUT = 0.87 V: S2's present buffer, fed from qa, turns S2 off once its supply stands about 0.95 V above VOUT.
+     - high
+     - Not taken. S2 needs a level shift into its own supply's domain, or a bootstrap from VIN.
+     - A drive testbench at ss_cold and ff_hot with VOUT = 0.87 V. Open with E2.
+   * - F4
+     - A 0.4 V Schottky clamp on S4's source junction needs 230 to 350 of the kit's units and costs about 16 uA of input current (4.5 points of efficiency).
+     - medium
+     - Not taken. The junction's current is to be limited instead (E3).
+     - efficiency and the stress forward-bias print. Open with E3.
+
 Extraction
 ----------
 
-With the core drawn and extracted (doc/layout.md), the first read-back leaf slowed the off reports 2.5 times at ss_cold, the phases outlasted half a clock period and VOUT collapsed. The read-back leaf was redrawn compact and its report sinks widened to 1 um, after which the phase changes at ss_cold take 23 to 24 ns, as on the schematic. The loaded power-up at ss_cold (startup_loaded) no longer leaves VOUT = VIN once extracted, because the HV latches and buffers on VOUT switch below threshold there and the drawn node wiring slows each edge to about 1 us. It stays open in signoff/pending (doc/failures.md). Every other row met before drawing is met on the extracted core in the extracted run (README), the whole ``.ci/run`` on a clean clone of commit bbf5bd2 on 2026-12-24.
+With the core drawn and extracted (doc/layout.md), the first read-back leaf slowed the off reports 2.5 times at ss_cold, the phases outlasted half a clock period and VOUT collapsed. The read-back leaf was redrawn compact and its report sinks widened to 1 um, after which the phase changes at ss_cold take 23 to 24 ns, as on the schematic. The loaded power-up at ss_cold (startup_loaded) no longer leaves VOUT = VIN once extracted. The cause first given, edges slowed to about 1 us by the drawn wiring, was wrong: the run shows a false off report and a locked level-shifter channel near VOUT = VIN, then a starved S2 (E1, E2). It stays open in signoff/pending (doc/failures.md). Every other row met before drawing is met on the extracted core in the extracted run (README), the whole ``.ci/run`` on a clean clone of commit bbf5bd2 on 2026-12-24.

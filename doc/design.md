@@ -43,15 +43,40 @@ Before VOUT has a rail the comparator cannot work. A rail detector (a 1 um HV NM
 ## Logic
 fib3x_ctrl is rtl/fib3x_ctrl.sv synthesised by Yosys to the kit's standard cells (scripts/gen_ctrl.py writes spice/fib3x_ctrl.spice and benches/ctrl_running.ic). It holds two flip-flops that synchronise EN to CLK, and run rises on the second rising CLK edge after EN. EN low or the rail reset parks the converter at once through an AND gate on run, and the flip-flops clear on the next clock edges. Their asynchronous resets are tied off, because the kit's flip-flop reset while CLK is low put up to 1.54 V across an inner device at 1.1 V. There is no clock gate, because the phase generator follows the clock level and is self-timed, so a clock edge close to run's edge can only shorten or lengthen a phase, which the read-back makes safe. There is no counter and no READY output. The chip must allow the start-up time of the specification, 20 us, before it loads VOUT.
 
-## Choices the kit forced
+Because the flip-flops clear only on a rising CLK edge, a low pulse of EN or of the rail reset that holds no rising edge parks the converter only while it lasts, and run returns with the pulse's end without a new synchronisation. A pulse that holds a rising edge restarts the two-edge count.
 
-| Choice | Value | Reason |
+benches/ctrl/fib3x_ctrl_tb.sv runs the RTL and its gate netlist (Yosys with the kit's Liberty, simulated with the kit's Verilog cell models) in Icarus beside a reference model of this behaviour. It samples run 1 ns before every clock edge and 1 ns after every input edge, over EN edges in both clock phases, short pulses of EN and of the rail reset, a stopped clock, the rail reset falling and rising with EN high, and 300 cycles of seeded random edges. Every input edge is kept at least 5 ns from a clock edge, since a closer edge leaves the synchroniser's outcome open. The same run counts every unknown value of run once the rail reset has held the logic for two clock edges from power-up.
+
+The kit's OpenROAD flow places and routes fib3x_ctrl (flow/ctrl) on a 141 x 146 um die with its power ring, at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The clock is 80 ns. EN and the rail reset are asynchronous, so they get no hold check, and every path from them and from the flip-flops to run is bounded to 5 ns. benches/ctrl_flow.py runs the flow and times the routed design at each corner with the flow's extracted parasitics. The routed netlist adds buffers on the clock and the ports, which the analog runs (spice/fib3x_ctrl.spice, straight from Yosys) do not hold.
+
+## Model
+model/fib3x.py gives the steady state as
+
+    VOUT = 3 VIN (1 - a) - (IOUT + IAUX) R
+
+Each of the three charge loops (C1 from VIN through S1 and S2 in phase A, C2 into VOUT through S6 and S7 in phase A, C1 into C2 through S3, S4 and S5 in phase B) carries the output charge q = (IOUT + IAUX)/f once a period, and VIN delivers 3q. A loop of series resistance R_k conducting for t_k settles by x_k = exp(-t_k/(R_k C_k)), and the three loop equations give
+
+    R = [1/(Cs (1 - xB)) + xA1/(C1 (1 - xA1)) + xA2/(C2 (1 - xA2))] / f,   Cs = C1 C2/(C1 + C2)
+
+which tends to the slow-switching sum 1/(C1 f) + 1/(C2 f) for short time constants and to the fast-switching sum of R_k/D_k for long ones. The on-time of each loop is that of its top switch (S2, S7 and S4), since the bottom switches turn on before it and off after it. It is kept as a latency from the phase's clock edge, so the share D = 1/2 - latency x f shrinks as the clock gets faster.
+
+The top-plate parasitics Ct1 and Ct2 share charge with the flying capacitors at every phase change, which lowers the open-circuit output to 3 VIN (1 - a) with a = (Ct1/C1 + Ct2/C2)/3 and costs (Ct1 + Ct2) VIN f of input current. IAUX is the charge a period that the level shifters, the HV buffers and the read-back draw from VOUT and t2, times f, and it passes through the ladder like the load. The ripple is the droop of COUT while S7 is off, (IOUT + IVOUT) (1 - D7)/(f COUT), where IVOUT is the part of IAUX drawn from VOUT itself.
+
+The input current is 3 (IOUT + IAUX) plus the plate charge (Cb1 + Cb2 + Ct1 + Ct2) VIN f and the charge a period of the VIN-side drivers, phase generator, read-back and logic. The losses are kept as separate terms (conduction, top plate, bottom plate, gate drive from VOUT, each VIN-side consumer and the clock input), and they add up to the input power less the output power.
+
+Every parameter comes from block simulations of the same netlist at the same corner, which benches/modelbench.py runs through the sign-off's header and netlist (benches/model):
+
+| Run | Block | Gives |
 |---|---|---|
-| capacitor values | C1 = C2 = 50 pF, COUT = 150 pF | about 167,000 um2 of MIM at 1.5 fF/um2, near the kit's recommended MIM area for a whole chip, in 74.5 um units under the 75 um plate limit |
-| clock frequency | 12.5 MHz | with that capacitance, a slow-switching impedance 2/(C f) of 3.2 kohm and a ripple well under 40 mV |
-| device ratings | HV switches L 0.5 um (PMOS), 0.6 um (NMOS), LV logic on VIN only | the HV gates see up to 3.3 V, which only sg13_hv devices of those lengths are rated for, and the LV devices have 0.22 V of margin at 1.1 V |
-| bypass in place of a diode | sg13_hv_pmos SB under a comparator | a junction diode would leave VOUT a diode drop below VIN, too little rail for the level shifters at 0.9 V |
-| bottom-plate loss | 0.30 pF on b1 and b2 | Metal5 to substrate under each 76 um plate (7.14 aF/um2 and 27.5 aF/um), swung by VIN every cycle |
+| switches.sp | fib3x_sw, one copy a switch, operating point | each switch's on-resistance at 100 uA, at the gate and terminal levels of its own phase |
+| caps.sp | fib3x_caps, AC at 1 MHz | C1, C2, COUT and the bottom-plate parasitics Cb1 and Cb2 |
+| plates.sp | fib3x_core with fib3x_caps, parked, AC at 1 MHz | Ct1 and Ct2: wiring, switch junctions, the t2 well and the buffers on t2 |
+| drive.sp | the whole converter with VOUT held by a source 0.33 V below 3 VIN, a zero-volt source on each supply pin of the level shifters, buffers, read-back, phase generator and logic, 16 periods from the running state | the on-time of S2, S4 and S7 (gate past VOUT/2) and the charge a period on each supply pin |
+
+The model's bench then simulates the whole circuit once with the load testbench (1.0 V, 50 uA) and prints vout_error_pct, the model's VOUT against the transistors'. The block runs take about 50 s of CPU at tt and the whole circuit about 100 s.
+
+## Choices the kit forced
+The capacitor values, the clock frequency, the device ratings, the bypass in place of a diode and the bottom-plate loss were forced by the kit. The datasheet tables each with its reason (doc/datasheet.md, "Choices the kit forced").
 
 ## Transistor count
 

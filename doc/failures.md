@@ -80,6 +80,8 @@ The kit's cmim PCell draws a TopMetal1 top plate of 1.26 um for capacitors up to
 ## Loaded power-up at ss_cold with the core extracted
 With the core extracted, startup_loaded at ss_cold and 0.9 V leaves VOUT at 0.893 V for the whole 15 us burst (6.85 us to 90 % on the schematic). With 50 uA drawn through SB, VOUT stays at VIN, and the level-shifter latches and HV buffers supplied from it switch below threshold. Each of their edges then takes about 1 us, limited by the drawn wiring of the latch and buffer nodes (q 5.9 fF, qb 5.1 fF, h7b and h4b 5.7 fF), where the schematic had none, and the pump cannot deliver the load at that rate. No fix was tried in this round; the row stays in signoff/pending.
 
+That cause is wrong. Waveforms of the same run show qa settling in 16 ns and g7 in 8 ns. Near VOUT = VIN the S7 off report comes while S7 still conducts, because its replica carries about 0.6 uA against a 5 uA sink, so S4 turns on while S7 conducts and channel LSA takes a set before its reset has finished. With both inputs low its NAND latch holds qa = qb = VOUT, which keeps S4 and S7 on together from 0.59 to 1.27 us while t1 and t2 swing to -0.4 V. After that S7 empties C2 into the load in every phase A, t2 reaches only 1.03 to 1.16 V, and S2, whose buffer runs from t2, gets about 1 V of gate drive and leaves C1 nearly uncharged (doc/design_review.rst, E1 and E2). The fix is still open.
+
 ## Level shifter slower once drawn
 The first drawn level shifter put 11.3 fF of wiring on q, 7.8 fF on qb and 4.6 to 5.8 fF on sn and rn, with 2 to 3 fF between sn and q and between q and qb, and its set and reset delay at ss_cold rose from 1.89 ns (schematic) to 3.11 ns, over the leaf's own 3 ns limit. The PMOS rows were restacked so that sn and rn rise only to their keeper drains, the two ends of sn were joined once on a minimum-width line where no output runs, and the risers were ordered so that no slow node runs beside the output that swings against it. q now carries 5.9 fF, qb 5.1 fF, and the delay is 2.29 ns at ss_cold.
 
