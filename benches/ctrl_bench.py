@@ -7,12 +7,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = "fib3x_ctrl"
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_ctrl  # noqa: E402
+
+TOP = gen_ctrl.TOP
 SOURCE = ROOT / "rtl" / "fib3x_ctrl.sv"
 BENCH = ROOT / "benches" / "ctrl" / "fib3x_ctrl_tb.sv"
 BENCH_TOP = "fib3x_ctrl_tb"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-LIBERTY = CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+LIBERTY = gen_ctrl.LIBERTY
 CELL_MODELS = [CELLS / "verilog" / "sg13g2_stdcell.v", CELLS / "verilog" / "sg13g2_udp.v"]
 TOOLS = ["yosys", "iverilog", "vvp"]
 
@@ -53,18 +56,7 @@ def run(command, folder, log):
 
 def synthesise(folder):
     netlist = folder / f"{TOP}_gates.v"
-    script = "; ".join([
-        f"read_liberty -lib {LIBERTY}",
-        f"read_slang {SOURCE}",
-        f"hierarchy -check -top {TOP}",
-        f"synth -flatten -top {TOP}",
-        f"dfflibmap -liberty {LIBERTY}",
-        f"abc -liberty {LIBERTY}",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "opt_clean -purge",
-        "check -assert",
-        f"write_verilog -noattr {netlist}",
-    ])
+    script = "; ".join(gen_ctrl.synthesis(SOURCE) + [f"write_verilog -noattr {netlist}"])
     run(["yosys", "-q", "-p", script], folder, "yosys.log")
     if not netlist.is_file():
         raise BenchError(f"yosys wrote no {netlist}")

@@ -97,21 +97,34 @@ def whole_run(name, deck, vdd, params, corner="tt", names=(), waves=()):
     return name, figures, data
 
 
+def check_name(curve, vdd, iout, period):
+    return f"load_{curve}_v{vdd}_i{iout * 1e6:.0f}u_t{period * 1e9:.1f}n"
+
+
+def drops(models):
+    """each check with the model's drop below 3 VIN as the testbench's starting point"""
+    items = []
+    for curve, vdd, iout, period in CHECKS:
+        p = fib3x.at_frequency(models[vdd], 1 / period)
+        items.append((curve, vdd, iout, period, 3 * vdd - fib3x.vout(p, iout)))
+    return items
+
+
 def check_run(item):
     curve, vdd, iout, period, drop = item
     params = [("iout", f"{iout:.6g}"), ("clk_period", f"{period:.6g}"), ("vout_drop", f"{drop:.4f}")]
-    name = f"load_{curve}_v{vdd}_i{iout * 1e6:.0f}u_t{period * 1e9:.1f}n"
-    return item, whole_run(name, ROOT / "benches" / "load.sp", vdd, params, names=["vout_v", "efficiency_pct", "ripple_mv"])
+    return whole_run(check_name(curve, vdd, iout, period), ROOT / "benches" / "load.sp", vdd, params,
+                     names=["vout_v", "efficiency_pct", "ripple_mv"])
 
 
 def startup_run(corner):
-    return corner, whole_run(f"startup_{corner}", ROOT / "benches" / "startup.sp", STARTUP_VDD, [], corner,
+    return whole_run(f"startup_{corner}", ROOT / "benches" / "startup.sp", STARTUP_VDD, [], corner,
                              names=["t90_us"], waves=["v(vout)", "v(en)"])
 
 
 def ripple_run(drop):
     params = [("vout_drop", f"{drop:.4f}")]
-    return whole_run("load_ripple", ROOT / "benches" / "load.sp", 1.0, params, names=["vout_v", "ripple_mv"],
+    return whole_run("load_ripple", ROOT / "benches" / "load.sp", 1.0, params, names=["vout_v", "efficiency_pct", "ripple_mv"],
                      waves=["v(vout)"])
 
 
@@ -142,7 +155,7 @@ def plots(models, checks, startups, ripple):
 
     figure, axis = plt.subplots(**style)
     pair(axis, LOADS * 1e6, [fib3x.vout(p, i) for i in LOADS], [100 * fib3x.efficiency(p, i) for i in LOADS],
-         measured("load", lambda item: item[2] * 1e6), "load current (uA)")
+         measured("load", lambda item: item[2] * 1e6) + [(IOUT * 1e6, ripple[1])], "load current (uA)")
     axis.set_title("tt, VIN 1.0 V, 27 C, 12.5 MHz (markers: transistors)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "load.png")
@@ -168,10 +181,10 @@ def plots(models, checks, startups, ripple):
 
     figure, axis = plt.subplots(**style)
     for corner, (_, figures, data) in startups:
-        axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"{corner}, t90 {figures['t90_us']:.2f} us")
+        axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"{corner}, t90 {figures['t90_us']:.2f} us (slower burst)")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
-    axis.set_title("start-up and restart at VIN 0.9 V, unloaded", fontsize=9)
+    axis.set_title("VIN 0.9 V, unloaded: EN at 0.3 us, parked 11.5 to 12.5 us", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -216,24 +229,48 @@ def table(models, checks):
     (OUT / "checks.md").write_text("\n".join(rows) + "\n")
 
 
+def read_blocks(vdd):
+    """the model's parameters from the logs of the block runs at one VIN"""
+    folder = WORK / f"blocks_v{vdd}"
+    logs = {}
+    for name, names in [("switches", modelbench.SWITCH_NAMES), ("caps", modelbench.CAP_NAMES),
+                        ("plates", modelbench.PLATE_NAMES), ("drive", modelbench.DRIVE_NAMES)]:
+        logs[name] = modelbench.figures((folder / f"{name}.log").read_text(), names)
+    return modelbench.parameters(logs["switches"], logs["caps"], logs["plates"], logs["drive"], vdd)
+
+
+def read_whole(name, names, waves):
+    folder = WORK / name
+    figures = modelbench.figures((folder / f"{name}.log").read_text(), list(names))
+    return name, figures, np.loadtxt(folder / "waves.txt") if waves else None
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--replot", action="store_true", help="draw again from the runs in build/datasheet")
     args = parser.parse_args()
     netlist()
 
-    with ProcessPoolExecutor(args.jobs) as pool:
-        models = dict(pool.map(block_run, VINS))
-        drops = []
-        for curve, vdd, iout, period in CHECKS:
-            p = fib3x.at_frequency(models[vdd], 1 / period)
-            drops.append((curve, vdd, iout, period, 3 * vdd - fib3x.vout(p, iout)))
-        startup_jobs = [pool.submit(startup_run, corner) for corner in STARTUP_CORNERS]
-        ripple_job = pool.submit(ripple_run, 3 - fib3x.vout(models[1.0], IOUT))
-        checks = list(pool.map(check_run, drops))
-        startups = [job.result() for job in startup_jobs]
-        ripple = ripple_job.result()
+    if args.replot:
+        models = {vdd: read_blocks(vdd) for vdd in VINS}
+    else:
+        with ProcessPoolExecutor(args.jobs) as pool:
+            models = dict(pool.map(block_run, VINS))
+            jobs = [pool.submit(startup_run, corner) for corner in STARTUP_CORNERS]
+            jobs.append(pool.submit(ripple_run, 3 - fib3x.vout(models[1.0], IOUT)))
+            jobs += [pool.submit(check_run, item) for item in drops(models)]
+            for job in jobs:
+                job.result()
 
+    checks = []
+    for item in drops(models):
+        curve, vdd, iout, period, _ = item
+        checks.append((item, read_whole(check_name(curve, vdd, iout, period), ["vout_v", "efficiency_pct", "ripple_mv"], False)))
+    startups = [(corner, read_whole(f"startup_{corner}", ["t90_us"], True)) for corner in STARTUP_CORNERS]
+    ripple = read_whole("load_ripple", ["vout_v", "efficiency_pct", "ripple_mv"], True)
+
+    OUT.mkdir(parents=True, exist_ok=True)
     table(models, checks)
     plots(models, checks, startups, ripple)
     print((OUT / "checks.md").read_text())

@@ -57,12 +57,11 @@ def fail(message):
     sys.exit(f"gen_ctrl: {message}")
 
 
-def synthesise():
-    (ROOT / WORK).mkdir(parents=True, exist_ok=True)
-    netlist_json = WORK / f"{TOP}.json"
-    script = "; ".join([
+def synthesis(source=SOURCE):
+    """yosys commands that map the logic to the kit's cells, up to the writer"""
+    return [
         f"read_liberty -lib {LIBERTY}",
-        f"read_slang {SOURCE}",
+        f"read_slang {source}",
         f"hierarchy -check -top {TOP}",
         f"synth -flatten -top {TOP}",
         f"dfflibmap -liberty {LIBERTY}",
@@ -70,8 +69,13 @@ def synthesise():
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
         "opt_clean -purge",
         "check -assert",
-        f"write_json {netlist_json}",
-    ])
+    ]
+
+
+def synthesise():
+    (ROOT / WORK).mkdir(parents=True, exist_ok=True)
+    netlist_json = WORK / f"{TOP}.json"
+    script = "; ".join(synthesis() + [f"write_json {netlist_json}"])
     result = subprocess.run(["yosys", "-q", "-l", str(WORK / "yosys.log"), "-p", script], cwd=ROOT,
                             capture_output=True, text=True)
     if result.returncode != 0:
