@@ -184,7 +184,7 @@ def plots(models, checks, startups, ripple):
         axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"{corner}, t90 {figures['t90_us']:.2f} us (slower burst)")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
-    axis.set_title("VIN 0.9 V, unloaded: EN at 0.3 us, parked 11.5 to 12.5 us", fontsize=9)
+    axis.set_title("VIN 0.9 V, unloaded: EN at 0.3 us, parked 11 to 11.5 us", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

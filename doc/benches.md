@@ -4,9 +4,12 @@
 |---|---|---|---|---|---|
 | load | plain deck, benches/load.sp | running state, 50 uA | 44 clock periods (3.5 us) | vout_v, efficiency_pct, ripple_mv, iaux_ua, clock_uw | vout_loaded, vout_typical, efficiency, efficiency_stretch, ripple |
 | noload | plain deck, benches/noload.sp | running state, no load | 40 clock periods (3.2 us) | iin_ua | noload_current |
-| startup | plain deck, benches/startup.sp | VIN ramp, EN at 0.3 us, no load | 12 us | t90_us | startup, startup_mismatch |
-| startup_loaded | plain deck, benches/startup_loaded.sp | VIN ramp with EN high, 50 uA | 23 us | t90_us | startup_loaded (the project's own row) |
+| startup | plain deck, benches/startup.sp | VIN ramp, EN at 0.3 us, no load | 13 us | t90_us | startup, startup_mismatch |
+| startup_loaded | plain deck, benches/startup_loaded.sp | VIN ramp with EN high, 50 uA | 19 us | t90_us | startup_loaded (the project's own row) |
 | stress | command, benches/stress.py | VIN ramp, EN at 0.2 us, no load, 1.1 V | 8.5 us | hv_max_v, lv_max_v, hv_fwd_max_v, lv_fwd_max_v | stress_hv, stress_lv |
+| model | command, benches/modelbench.py | block runs (benches/model), then the load testbench | 1.3 us of drive run, 3.5 us of load | vout_error_pct, model_vout_v, vout_v, the model's R, ripple, efficiency and losses | model_agreement |
+| ctrl_bench | command, benches/ctrl_bench.py | Icarus, RTL and gate netlist | 1077 samples a run | failures, unknown_outputs | ctrl_bench, ctrl_reset |
+| ctrl_flow | command, benches/ctrl_flow.py | the kit's OpenROAD flow, then OpenSTA at each corner | | setup_slack_ns, hold_slack_ns, violations | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations |
 
 Every testbench feeds CLK (12.5 MHz) and EN through 1 kohm with 1 ns edges, with 50 fF of wiring and input load on each. VIN ramps from zero in 100 ns where a testbench powers up. The maximum time step is 0.2 ns, the method gear and reltol 1e-3, except in the stress testbench (below).
 
@@ -16,10 +19,19 @@ The load and no-load testbenches start in the running state, in phase B 20 ns be
 A window is the last 4 clock periods of the run, from a rising CLK edge. It counts as settled when its mean VOUT lies within 0.5 mV of the mean of the 4 periods before it. An unsettled window, or a run that ended before its stop time, prints no figure, so every row of the testbench fails. The efficiency counts the clock input's power as input power: the charge that the CLK pin takes on its rising edges (read by a 0 V source in series with the pin), times VIN.
 
 ## Start-up
-The start-up testbench ramps VIN in 100 ns, raises EN at 0.3 us once SB has brought VOUT to VIN, parks the converter for 1 us from 11.5 us and enables it again at 12.5 us until 14 us. The loaded testbench powers up with EN following VIN and 50 uA on VOUT, parks from 15 us and enables again from 16 us to 23 us. Each burst counts from the later of its EN edge and VIN reaching 90 %. It must end settled (the last 8 periods within 2 mV of the 8 before), above 2.75 VIN unloaded (2.5 VIN loaded), with the S7 gate falling through half the burst's final VOUT in each of its last 8 periods, and it must cross 90 % of its own final value before its end (t90 is 0 when VOUT already stands above it at the burst's start). A burst counts only when every check has passed, and t90_us is the slower burst. Since a park leaves VOUT up, the second burst mainly shows that the pump restarts. Under load it also recovers the droop of the park.
+The start-up testbench ramps VIN in 100 ns, raises EN at 0.3 us once SB has brought VOUT to VIN, parks the converter for 0.5 us from 11 us and enables it again at 11.5 us until 13 us. The loaded testbench powers up with EN following VIN and 50 uA on VOUT, parks from 12 us and enables again from 13 us to 19 us. The bursts were shortened (from 11.2 and 15 us for the first, 1.5 and 7 us for the second) to keep the sign-off within its CPU budget. At ss_cold the unloaded first burst still moves at most 0.62 mV between its last two windows of 8 periods over the nominal run and the 8 mismatch samples, against the 2 mV allowed, and the loaded first burst at ff_hot 0.006 mV (`signoff sim` of each at that corner, 2026-12-24). Each burst counts from the later of its EN edge and VIN reaching 90 %. It must end settled (the last 8 periods within 2 mV of the 8 before), above 2.75 VIN unloaded (2.5 VIN loaded), with the S7 gate falling through half the burst's final VOUT in each of its last 8 periods, and it must cross 90 % of its own final value before its end (t90 is 0 when VOUT already stands above it at the burst's start). A burst counts only when every check has passed, and t90_us is the slower burst. Since a park leaves VOUT up, the second burst mainly shows that the pump restarts. Under load it also recovers the droop of the park.
 
 ## Stress
 The stress testbench lists every sg13_hv and sg13_lv device of the flattened netlist with its four terminals, saves only those nets, and simulates the whole converter at 1.1 V with no load: power-up, EN at 0.2 us, steady state, a park from 6 us to 7 us and a re-enable until 8.5 us. It prints the largest voltage between any two terminals of any device of each kind, the largest forward bias of any bulk junction, and in its log the device, terminal pair and time of each worst value and the worst forward bias of each well. It runs at reltol 1e-5, because at 1e-3 the integrator overshoots the dip of a floating node inside a flip-flop by about 60 mV and at 1e-4 by about 20 mV, which is the size of the margin at 1.1 V (doc/failures.md).
+
+## Model
+The model's testbench runs four block decks of benches/model through the sign-off's header and netlist (doc/design.md, "Model"), evaluates model/fib3x.py at 50 uA, then runs benches/load.sp on the whole circuit and prints the model's VOUT against the transistors' as vout_error_pct, with the model's other figures beside it. The drive run holds VOUT at 3 VIN less 0.33 V, where the load testbench starts, and meters every supply pin of the level shifters, buffers, read-back, phase generator and logic. `make datasheet` runs the same block decks at five input voltages and the load testbench at the six check points of the datasheet (doc/datasheet.md).
+
+## Logic
+ctrl_bench compiles benches/ctrl/fib3x_ctrl_tb.sv in Icarus twice, against the RTL and against its gate netlist from Yosys with the kit's Verilog cell models, and adds up the failed checks and the unknown outputs after reset. ctrl_flow runs the kit's OpenROAD flow on flow/ctrl/config.mk in its run folder, then OpenSTA on the routed database with the flow's extracted parasitics, once for each Liberty corner, and counts the detailed router's final violations and the antenna violations. Both run once, since no analog corner bears on them.
+
+## Planted faults
+signoff/fibtripler.toml plants two faults in copies of the project. tests/faults/ctrl_one_stage.patch feeds the synchroniser's second flip-flop from EN directly, so run rises one clock edge early, and ctrl_bench must fail. tests/faults/flying_half.patch draws the units of C1 and C2 52.7 um square, which halves both flying capacitors and doubles the model's slow-switching impedance, and vout_typical must fail. It is aimed at vout_typical because that row runs once, at tt. A first version halved COUT and was caught by the ripple row (40.8 mV at tt, 47.6 mV at ff_hot, 37.8 mV at ss_cold in the run of commit 804dda2), but it cost three load runs. signoff/fib3x_core.toml plants the layout and comparator faults of the drawn leaves.
 
 ## Leaf testbenches
 The drawn leaves of the core have one testbench each in benches/leaf, run by signoff/fib3x_core.toml on the extracted leaf at tt, ss_cold and ff_hot: rb_trip sweeps VOUT from 0.3 V below VIN to 0.6 V above it and prints where the bypass comparator releases SB, sw_ron drives 1 mA through S7 with its gate at 0 and VOUT at 3 VIN, ls_delay prints the slower of the level shifter's set and reset delays at VOUT = 3 VIN, and drv_delay the slower edge of the S7 gate from qa with S7's gate as load. tests/test_leaf.py holds each measurement to stand-ins with known answers.
