@@ -39,7 +39,7 @@ Findings
      - tt, 1.0 V, 50 uA: the overhead table left out the top-plate loss and booked VOUT-side charge at 1.1 times.
      - medium
      - The table counts top- and bottom-plate loss and refers VOUT-side current at three times.
-     - noload_current is 68.2 uA at tt (sign-off run). Checking it against the model's loss terms needs the model, not built yet. Open.
+     - noload_current is 71.2 uA at tt with the core extracted (README). The model's terms add up to 62.0 uA at no load and 212 uA at 50 uA, against 217 uA measured by the load testbench, so about 9 uA of quiescent current (static current of the bypass and rail detector, reverse conduction at the switch edges) is not in its terms (doc/datasheet.md, "Typical curves"). Closed, with that difference listed.
    * - R6
      - The CPU time of the testbenches exceeds the plan's budget.
      - medium

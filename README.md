@@ -1,6 +1,6 @@
 # fib3x
 
-fib3x is a 3X two-phase Fibonacci switched-capacitor step-up converter in IHP SG13G2. It raises a 0.9 V to 1.1 V input to about three times that voltage and delivers 50 uA, as the stimulation compliance supply of a wearable medical chip. The chip enables it for each stimulation burst, and the output reaches 90% of its final value within 4 us at the slow cold corner.
+fib3x is a 3X two-phase Fibonacci switched-capacitor step-up converter in IHP SG13G2. It raises a 0.9 V to 1.1 V input to about three times that voltage and delivers 50 uA, as the stimulation compliance supply of a wearable medical chip. The chip enables it for each stimulation burst, and the output reaches 90% of its final value in 4.3 us at the slow cold corner, 4.6 us at most over mismatch.
 
 ```
             VIN ──┬───────────────┬────────────────────────────┐
@@ -20,7 +20,7 @@ fib3x is a 3X two-phase Fibonacci switched-capacitor step-up converter in IHP SG
 
 ## Results
 
-The core is drawn as four leaf cells and every row below runs on their extracted netlists with the schematic capacitors, phase generator and logic (doc/layout.md). The extracted figures come from the whole `.ci/run` on a clean clone of commit bbf5bd2 with an empty HOME on 2026-12-24 ("the extracted run"). The schematic figures come from the sign-off run of commit 43d13ac on 2026-12-24, before the core was drawn. Each row holds at every corner that it names: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C) and ff_hot (1.1 V, 85 C), at the supply and temperature that the row sets.
+The core is drawn as four leaf cells and every row below runs on their extracted netlists with the schematic capacitors, phase generator and logic (doc/layout.md). The extracted figures come from the whole `.ci/run` on a clean clone of commit ee64fbd with an empty HOME on 2026-12-24 ("the extracted run"). The schematic figures come from the sign-off run of commit 43d13ac on 2026-12-24, before the core was drawn. Each row holds at every corner that it names: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C) and ff_hot (1.1 V, 85 C), at the supply and temperature that the row sets.
 
 | Row | Limit | Conditions | Core extracted | Schematic | State |
 |---|---|---|---|---|---|
@@ -35,11 +35,13 @@ The core is drawn as four leaf cells and every row below runs on their extracted
 | startup_loaded (own row) | max 20 us | ss_cold and ff_hot, 0.9 V, EN high as VIN ramps, 50 uA | ff_hot 2.99 us; at ss_cold VOUT stays at VIN for the whole burst | 6.85 us (ss_cold), 2.91 us (ff_hot) | missed at ss_cold once extracted, pending |
 | stress_hv | max 3.6 V | every corner at 1.1 V, no load, power-up, park and re-enable | 3.416 V at ff_hot, 3.377 V at tt, 3.338 V at ss_cold | 3.443, 3.400, 3.364 V | met |
 | stress_lv | max 1.32 V | every corner at 1.1 V, no load, power-up, park and re-enable | 1.3226 V at ss_cold, on inner nodes of the kit's flip-flop in the logic; 1.304 V at tt, 1.281 V at ff_hot | 1.3228, 1.304, 1.295 V | missed at ss_cold, pending |
-| model_agreement | max 3 % | tt, 1.0 V, 50 uA | not built yet (no model) | | pending |
-| ctrl_bench, ctrl_reset | max 0 | logic simulation | not built yet (no logic bench) | | pending |
-| ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations | min 0 ns, max 0 | routed logic | not built yet (no logic flow) | | pending |
+| model_agreement | max 3 % | tt, 1.0 V, 27 C, 50 uA | 0.35 %: the model gives 2.735 V against 2.725 V | | met |
+| ctrl_bench, ctrl_reset | max 0 | Icarus, RTL and gate netlist | 0 failed checks, 0 unknown outputs after reset | | met |
+| ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations | min 0 ns, max 0 | routed logic, slow and fast Liberty corners, 5 % derate | 4.118 ns setup, 0.168 ns hold, 0 violations | | met |
 
-The drawn leaves are signed off on their own by `signoff run signoff/fib3x_core.toml` (in the extracted run): zero DRC errors, LVS matched, and one row on each leaf at tt, ss_cold and ff_hot, extracted (bypass comparator release 2.5 to 4.5 mV above VIN, S7 on-resistance 296 to 431 ohm, level-shifter delay 0.97 to 2.29 ns, S7 gate delay 0.48 to 0.56 ns), with two planted faults caught. signoff/pending lists every row that is missed or not built, with its reason.
+The drawn leaves are signed off on their own by `signoff run signoff/fib3x_core.toml` (in the extracted run): zero DRC errors, LVS matched, and one row on each leaf at tt, ss_cold and ff_hot, extracted (bypass comparator release 2.5 to 4.5 mV above VIN, S7 on-resistance 296 to 431 ohm, level-shifter delay 0.97 to 2.29 ns, S7 gate delay 0.48 to 0.56 ns), with two planted faults caught. signoff/fibtripler.toml plants two more, one in the logic (caught by ctrl_bench) and one in the flying capacitors, which doubles the model's slow-switching impedance (caught by vout_typical). signoff/pending lists every row that is missed or not built, and every finding of the design review still open, with its reason.
+
+The model (model/fib3x.py, doc/design.md) takes its parameters from block runs of the same netlists at the same corner. doc/datasheet.md gives the figures at each corner, the model's curves against load, clock frequency and VIN with their transistor checks, and the start-up and ripple waveforms.
 
 ## Use
 
@@ -52,6 +54,16 @@ The tests, as continuous integration runs them:
     make test
 
 Continuous integration (`.ci/run`) builds the logic netlist and the layout from their sources, runs `make test`, then `signoff run` whole on every configuration in signoff/, and prints signoff/pending. `signoff` is a required tool, installed on the build machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+The model against the whole circuit at the typical corner, the logic's testbench and its place and route:
+
+    make model-tt
+    make ctrl-bench
+    make ctrl-flow
+
+The datasheet's curves and waveforms (about 12 minutes on 7 cores, and matplotlib):
+
+    make datasheet
 
 The block testbenches of the design review, and each block's shortest testbench at the crossings of the specification's ranges, run outside continuous integration:
 
@@ -66,7 +78,7 @@ The block testbenches of the design review, and each block's shortest testbench 
 | fib3x_core | spice/fib3x_core.spice of the drawn leaves fib3x_sw, fib3x_ls, fib3x_drv and fib3x_rb (layout/) | switches, gate drivers, level shifters, HV buffers, read-back, bypass comparator, rail detector |
 | fib3x_nolap | spice/fib3x_nolap.spice | self-timed phase generator of sg13_lv gates |
 | fib3x_caps | spice/fib3x_caps.spice | C1, C2 and COUT as 8.34 pF cap_cmim units, with the bottom-plate parasitic |
-| fib3x_ctrl | rtl/fib3x_ctrl.sv, generated spice/fib3x_ctrl.spice | EN synchroniser of two flip-flops, park gate |
+| fib3x_ctrl | rtl/fib3x_ctrl.sv, generated spice/fib3x_ctrl.spice, placed and routed by flow/ctrl | EN synchroniser of two flip-flops, park gate |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -78,4 +90,4 @@ The block testbenches of the design review, and each block's shortest testbench 
 
 There is no READY output. The chip must allow the 20 us start-up time of the specification after raising EN before it loads VOUT.
 
-The design is described in doc/design.md, its review in doc/design_review.rst, the testbenches in doc/benches.md and the failures met in doc/failures.md.
+The datasheet is doc/datasheet.md. The design is described in doc/design.md, its review in doc/design_review.rst, the testbenches in doc/benches.md and the failures met in doc/failures.md.

@@ -31,7 +31,7 @@ The model's testbench runs four block decks of benches/model through the sign-of
 ctrl_bench compiles benches/ctrl/fib3x_ctrl_tb.sv in Icarus twice, against the RTL and against its gate netlist from Yosys with the kit's Verilog cell models, and adds up the failed checks and the unknown outputs after reset. ctrl_flow runs the kit's OpenROAD flow on flow/ctrl/config.mk in its run folder, then OpenSTA on the routed database with the flow's extracted parasitics, once for each Liberty corner, and counts the detailed router's final violations and the antenna violations. Both run once, since no analog corner bears on them.
 
 ## Planted faults
-signoff/fibtripler.toml plants two faults in copies of the project. tests/faults/ctrl_one_stage.patch feeds the synchroniser's second flip-flop from EN directly, so run rises one clock edge early, and ctrl_bench must fail. tests/faults/flying_half.patch draws the units of C1 and C2 52.7 um square, which halves both flying capacitors and doubles the model's slow-switching impedance, and vout_typical must fail. It is aimed at vout_typical because that row runs once, at tt. A first version halved COUT and was caught by the ripple row (40.8 mV at tt, 47.6 mV at ff_hot, 37.8 mV at ss_cold in the run of commit 804dda2), but it cost three load runs. signoff/fib3x_core.toml plants the layout and comparator faults of the drawn leaves.
+signoff/fibtripler.toml plants two faults in copies of the project. tests/faults/ctrl_one_stage.patch feeds the synchroniser's second flip-flop from EN directly, so run rises one clock edge early, and ctrl_bench must fail. tests/faults/flying_half.patch draws the units of C1 and C2 52.7 um square, which halves both flying capacitors and doubles the model's slow-switching impedance, and vout_typical must fail. It is aimed at vout_typical because that row runs once, at tt. Its VOUT is still falling through the window (2.555 V at 3.5 us and falling at 5 mV/us, in a hand run at tt), so the load testbench prints no settled figure and the row fails on that. A first version halved COUT and was caught by the ripple row (40.8 mV at tt, 47.6 mV at ff_hot, 37.8 mV at ss_cold in the run of commit 804dda2), but it cost three load runs. signoff/fib3x_core.toml plants the layout and comparator faults of the drawn leaves.
 
 ## Leaf testbenches
 The drawn leaves of the core have one testbench each in benches/leaf, run by signoff/fib3x_core.toml on the extracted leaf at tt, ss_cold and ff_hot: rb_trip sweeps VOUT from 0.3 V below VIN to 0.6 V above it and prints where the bypass comparator releases SB, sw_ron drives 1 mA through S7 with its gate at 0 and VOUT at 3 VIN, ls_delay prints the slower of the level shifter's set and reset delays at VOUT = 3 VIN, and drv_delay the slower edge of the S7 gate from qa with S7's gate as load. tests/test_leaf.py holds each measurement to stand-ins with known answers.
@@ -57,17 +57,24 @@ Each block's shortest testbench was run once at four crossings that the sign-off
 Every block works at every crossing, and the break-before-make holds with at least 0.6 V of margin on every top switch. Two results are misses of the testbench, not of a row. With 50 uA at the slow crossings, the overlap deck, which starts from zero, has not settled by its end, as the loaded start-up at ss_cold takes 6.8 us to reach 90 % (startup_loaded). At the fast crossing with the largest passives and 50 uA, the run stopped on "timestep too small" while the A off report rose at 4.385 us, with every node near its expected level; the same run with no load ran through. That stop is listed in signoff/pending.
 
 ## Time
-The last whole run (`.ci/run` on a clean clone of commit bbf5bd2, with an empty HOME, 2026-12-24, core extracted) took 1,478 s on eight cores from start to end, 1,376 s of it in the specification's runs and 82 s in the tests, and ended SIGNOFF PASS for signoff/fib3x_core.toml (16 s, both planted faults included) and SIGNOFF OPEN for signoff/fibtripler.toml. signoff ran up to eight single-threaded ngspice runs at once, one a core, so each run's time from its deck to its last output, below, is its CPU time to within the contention between the runs. Added up, the 27 runs took 9,156 s, or 2.5 core-hours, which on a machine of two cores would take about 1 h 20 min.
+The last whole run (`.ci/run` on a clean clone of commit ee64fbd, with an empty HOME, 2026-12-24, core extracted) took 2,254 s on eight cores from start to end, 1,980 s of it in the specification's runs of signoff/fibtripler.toml, 133 s in its planted faults and 113 s in the tests, and ended SIGNOFF PASS for signoff/fib3x_core.toml and SIGNOFF OPEN for signoff/fibtripler.toml. The shell's own count for the whole run was 13,327 s of user CPU. signoff ran up to eight single-threaded runs at once, one a core, so each run's time from its deck to its last output, below, is its CPU time. Added up, the 32 runs of the specification took 13,086 s (the flow's 48 s on two threads counted as 71 s of CPU) and the fault runs 131 s, 13,217 s or 3.67 core-hours, which is over the budget of 3.5 core-hours and would take about 1 h 55 min on a machine of two cores.
+
+The machine was slower than in the earlier runs. The same load deck took 158 to 196 s here, 143 to 181 s in the first whole run of the same session (commit 804dda2, 13,485 s in all with a three-run COUT fault and the longer start-up bursts), and 99 to 116 s in the run of commit bbf5bd2, and a no-load run alone took 117 s against 95 s. The start-up bursts were shortened between the two runs of this session (section Start-up), and the slower machine took the saving back. The budget stays open in signoff/pending.
 
 | Bench | Runs | Simulated | Time a run | CPU a simulated microsecond |
 |---|---|---|---|---|
-| load | 10 | 3.5 us | 99 to 116 s (103 s at tt, 27 C) | about 30 s |
-| noload | 1 | 3.2 us | 95 s | about 30 s |
-| startup | 11 | 14 us | 396 to 438 s (397 s at tt) | about 29 s |
-| startup_loaded | 2 | 23 us | 607 s (ff_hot), 551 s (ss_cold) | about 25 s |
-| stress | 3 | 8.5 us at reltol 1e-5 | 687 to 832 s (745 s at tt) | about 88 s |
+| load | 10 | 3.5 us | 158 to 196 s (176 s at tt, 27 C) | about 50 s |
+| noload | 1 | 3.2 us | 129 s | about 40 s |
+| startup | 11 | 13 us | 523 to 628 s (554 s at ff_hot) | about 45 s |
+| startup_loaded | 2 | 19 us | 696 s (ff_hot), 600 s (ss_cold) | about 35 s |
+| stress | 3 | 8.5 us at reltol 1e-5 | 941 to 1,157 s (1,031 s at tt) | about 120 s |
+| model | 1 | block runs, 1.3 us of drive run and 3.5 us of load | 203 s | |
+| ctrl_bench | 1 | Icarus | 1 s | |
+| ctrl_flow | 1 | OpenROAD flow and timing | 48 s, about 71 s of CPU on two threads | |
+| fault flying_half | 1 | load at tt | 130 s | |
+| fault ctrl_one_stage | 1 | Icarus | 1 s | |
 
-The extracted core keeps the schematic's 110 transistors, since its fingers are merged (doc/layout.md), and its wiring capacitors add nodes only where the schematic had them, so a whole run costs no more than on the schematic. The earlier schematic runs took 134 to 152 s a load run and 3.1 core-hours in all (commit 6017fe4); why these runs were faster was not traced.
+The extracted core keeps the schematic's 110 transistors, since its fingers are merged (doc/layout.md), and its wiring capacitors add nodes only where the schematic had them, so a whole run costs no more than on the schematic. The schematic runs of commit 6017fe4 took 134 to 152 s a load run and 3.1 core-hours in all. The time of the same deck varies by up to about 60 % between whole runs on this kind of machine, which was not traced further.
 
 Each block's transistor count, from the netlists in spice/ (doc/design.md):
 

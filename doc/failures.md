@@ -93,3 +93,12 @@ Once fib3x_core became a schematic of listed leaves, the netlist that signoff ha
 
 ## Fault builds racing in the PCell library
 The kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary folder and deletes it after loading, so the two fault copies, built at once, took each other's file, and one build failed. Each layout build now runs KLayout with a temporary folder of its own.
+
+## Model's drive run without the testbenches' integration settings
+Run outside the sign-off, the model's drive deck used ngspice's default trapezoidal integration and read 0.61 uW of clock input power, against 0.17 uW in the sign-off, whose header sets gear and reltol 1e-3. The deck now sets them itself, as the load testbench does, and both read the same.
+
+## First planted COUT fault stopped the load testbench
+A patch that dropped nine of COUT's 18 units left benches/running.inc setting the inner nodes of units that no longer existed, so ngspice stopped on the .ic and the row was not measured, which is no catch. The fault now draws the units smaller and keeps their names.
+
+## Sign-off over its CPU budget
+The first whole run with the model, the logic's flow and a COUT fault caught by the ripple row added up to 13,485 s of CPU (3.75 core-hours) against 3.5. The machine was slower than in the run of commit bbf5bd2 (a no-load run alone took 117 s against 95 s, and 143 s among eight parallel runs), and the fault cost three load runs. The circuit fault now halves the flying capacitors and is caught by vout_typical, which runs once, and the start-up testbenches' bursts were shortened where they had settled with margin (doc/benches.md, "Start-up").
