@@ -31,7 +31,7 @@ The model's testbench runs four block decks of benches/model through the sign-of
 ctrl_bench compiles benches/ctrl/fib3x_ctrl_tb.sv in Icarus twice, against the RTL and against its gate netlist from Yosys with the kit's Verilog cell models, and adds up the failed checks and the unknown outputs after reset. ctrl_flow runs the kit's OpenROAD flow on flow/ctrl/config.mk in its run folder, then OpenSTA on the routed database with the flow's extracted parasitics, once for each Liberty corner, and counts the detailed router's final violations and the antenna violations. Both run once, since no analog corner bears on them.
 
 ## Planted faults
-signoff/fibtripler.toml plants two faults in copies of the project. tests/faults/ctrl_one_stage.patch feeds the synchroniser's second flip-flop from EN directly, so run rises one clock edge early, and ctrl_bench must fail. tests/faults/flying_half.patch draws the units of C1 and C2 52.7 um square, which halves both flying capacitors and doubles the model's slow-switching impedance, and vout_typical must fail. It is aimed at vout_typical because that row runs once, at tt. Its VOUT is still falling through the window (2.555 V at 3.5 us and falling at 5 mV/us, in a hand run at tt), so the load testbench prints no settled figure and the row fails on that. A first version halved COUT and was caught by the ripple row (40.8 mV at tt, 47.6 mV at ff_hot, 37.8 mV at ss_cold in the run of commit 804dda2), but it cost three load runs. signoff/fib3x_core.toml plants the layout and comparator faults of the drawn leaves.
+signoff/fibtripler.toml plants two faults in copies of the project. tests/faults/ctrl_one_stage.patch feeds the synchroniser's second flip-flop from EN directly, so run rises one clock edge early, and ctrl_bench must fail. tests/faults/flying_half.patch draws the units of C1 and C2 52.7 um square, which halves both flying capacitors and doubles the model's slow-switching impedance, and vout_typical must fail. It is aimed at vout_typical because that row runs once, at tt. Its VOUT is still falling through the window (2.555 V at 3.5 us and falling at 5 mV/us, from `signoff sim` of the load testbench at tt on a patched copy of commit 804dda2, core extracted), so the load testbench prints no settled figure and the row fails on that. A first version halved COUT and was caught by the ripple row (40.8 mV at tt, 47.6 mV at ff_hot, 37.8 mV at ss_cold, core extracted, in the whole run of commit 804dda2), but it cost three load runs. signoff/fib3x_core.toml plants the layout and comparator faults of the drawn leaves.
 
 ## Leaf testbenches
 The drawn leaves of the core have one testbench each in benches/leaf, run by signoff/fib3x_core.toml on the extracted leaf at tt, ss_cold and ff_hot: rb_trip sweeps VOUT from 0.3 V below VIN to 0.6 V above it and prints where the bypass comparator releases SB, sw_ron drives 1 mA through S7 with its gate at 0 and VOUT at 3 VIN, ls_delay prints the slower of the level shifter's set and reset delays at VOUT = 3 VIN, and drv_delay the slower edge of the S7 gate from qa with S7's gate as load. tests/test_leaf.py holds each measurement to stand-ins with known answers.
