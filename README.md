@@ -20,7 +20,7 @@ fib3x is a 3X two-phase Fibonacci switched-capacitor step-up converter in IHP SG
 
 ## Results
 
-The core is drawn as four leaf cells and every row below runs on their extracted netlists with the schematic capacitors, phase generator and logic (doc/layout.md). The extracted figures come from the whole `.ci/run` on a clean clone of commit ee64fbd with an empty HOME on 2026-12-24 ("the extracted run"). The schematic figures come from the sign-off run of commit 43d13ac on 2026-12-24, before the core was drawn. Each row holds at every corner that it names: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C) and ff_hot (1.1 V, 85 C), at the supply and temperature that the row sets.
+The core is drawn as four leaf cells and every row below runs on their extracted netlists with the schematic capacitors, phase generator and logic (doc/layout.md). The extracted figures come from the whole `.ci/run` on a clean clone of commit 3ce2943 with an empty HOME on 2026-12-24 ("the extracted run"). The schematic figures come from the sign-off run of commit 43d13ac on 2026-12-24, before the core was drawn. Each row holds at every corner that it names: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C) and ff_hot (1.1 V, 85 C), at the supply and temperature that the row sets.
 
 | Row | Limit | Conditions | Core extracted | Schematic | State |
 |---|---|---|---|---|---|

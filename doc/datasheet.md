@@ -30,7 +30,7 @@ The flip-flops of the synchroniser clear only on a rising CLK edge. A low pulse 
 
 ## Electrical characteristics
 
-Every row of the specification, with its figure at each corner it is held at: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C, passives wcs) and ff_hot (1.1 V, 85 C, passives bcs), at the supply and temperature that the row sets. The transistor figures come from the extracted run, the whole `.ci/run` on a clean clone of commit ee64fbd on 2026-12-24, with the four drawn leaves of the core extracted and the phase generator, logic and capacitors as schematics.
+Every row of the specification, with its figure at each corner it is held at: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C, passives wcs) and ff_hot (1.1 V, 85 C, passives bcs), at the supply and temperature that the row sets. The transistor figures come from the extracted run, the whole `.ci/run` on a clean clone of commit 3ce2943 on 2026-12-24, with the four drawn leaves of the core extracted and the phase generator, logic and capacitors as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
