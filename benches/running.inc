@@ -19,10 +19,11 @@ xdut vin vout 0 clk_pin en fib3x
 .param vo={3*vdd - vout_drop} vt={2*vdd - 0.3*vout_drop}
 .include benches/ctrl_running.ic
 .ic v(vout)={vo} v(xdut.t1)={vt} v(xdut.b1)={vdd} v(xdut.t2)={vt} v(xdut.b2)=0
-.ic v(xdut.xnolap.clkn)={vdd} v(xdut.xnolap.runn)=0 v(xdut.xnolap.ph)=0 v(xdut.xnolap.phn)={vdd}
+.ic v(xdut.xnolap.clkn)={vdd} v(xdut.xnolap.clkb)=0 v(xdut.xnolap.runn)=0 v(xdut.xnolap.ph)=0 v(xdut.xnolap.phn)={vdd}
 .ic v(xdut.xnolap.g1n)={vdd} v(xdut.xnolap.g3n)={vdd} v(xdut.xnolap.g5n)=0 v(xdut.xnolap.g6n)=0
 .ic v(xdut.ta)=0 v(xdut.tan)={vdd} v(xdut.tb)={vdd} v(xdut.tbn)=0
-.ic v(xdut.xnolap.hi1n)=0 v(xdut.xnolap.hi1)={vdd} v(xdut.xnolap.hi2n)={vdd} v(xdut.xnolap.hi2)=0
+.ic v(xdut.xnolap.hi1a)=0 v(xdut.xnolap.hi1an)={vdd} v(xdut.xnolap.hi1b)=0 v(xdut.xnolap.hi1)={vdd}
+.ic v(xdut.xnolap.hi2a)={vdd} v(xdut.xnolap.hi2an)=0 v(xdut.xnolap.hi2b)={vdd} v(xdut.xnolap.hi2)=0
 .ic v(xdut.d1)=0 v(xdut.d3)=0 v(xdut.d5)={vdd} v(xdut.d6)={vdd}
 .ic v(xdut.xcore.xdrv.n1)={vdd} v(xdut.xcore.xdrv.n3)={vdd} v(xdut.xcore.xdrv.n5)=0 v(xdut.xcore.xdrv.n6)=0
 .ic v(xdut.g1)=0 v(xdut.g3)=0 v(xdut.g5)={vdd} v(xdut.g6)={vdd}

@@ -447,6 +447,15 @@ def terminal_stress(devices, time, table):
     return worst, forward, wells
 
 
+def block_stress(devices, time, table, depth=2):
+    """largest terminal voltage of each kind within each block, a block being the first depth levels of
+    a device's instance path"""
+    blocks = {}
+    for device in devices:
+        blocks.setdefault(".".join(device.path.split(".")[:depth]), []).append(device)
+    return {block: terminal_stress(members, time, table)[0] for block, members in sorted(blocks.items())}
+
+
 def keep(best, kind, candidate):
     if kind not in best or candidate.value > best[kind].value:
         best[kind] = candidate
@@ -464,7 +473,7 @@ def describe(best):
             f"{best.value:.4f} V at {best.time * 1e6:.4f} us")
 
 
-def report(worst, forward, wells):
+def report(worst, forward, wells, blocks=None):
     lines = []
     for kind in KINDS:
         if kind not in worst:
@@ -486,4 +495,8 @@ def report(worst, forward, wells):
     for kind, polarity, bulk in sorted(wells, key=lambda well: (KINDS.index(well[0]), "pn".index(well[1]), well[2])):
         lines.append(f"{kind} {WELLS[polarity]} on {bulk} largest forward bias: "
                      f"{describe(wells[(kind, polarity, bulk)])}")
+    for kind in KINDS:
+        for block, largest in (blocks or {}).items():
+            if kind in largest:
+                lines.append(f"{kind} largest terminal voltage in {block}: {describe(largest[kind])}")
     return lines

@@ -1,7 +1,7 @@
 Design review of fib3x
 ======================
 
-The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), the revised plan was reviewed again (R8 to R11), the drawn core was reviewed once extracted (E1 to E6), and the fixes proposed for it were reviewed before design work (F1 to F4). C1 to C3 and N1 to N5 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs, except in E1 to E6 and the section Extraction, whose figures come from the core extracted. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone of commit 43d13ac on 2026-12-24. Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
+The plan was reviewed before design work (R1 to R7), the first circuit was reviewed once it ran (D1 to D8), the revised plan was reviewed again (R8 to R11), the drawn core was reviewed once extracted (E1 to E6), and the fixes proposed for it were reviewed before design work (F1 to F4). C1 to C3 and N1 to N6 are cases the project found itself. Each finding gives its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it, with the state of that test. Figures come from schematic runs, except in E1 to E6, N6 and the section Extraction, whose figures come from the core extracted. "The sign-off run" is the whole ``signoff run signoff/fibtripler.toml`` that ``.ci/run`` started on a clean clone of commit 43d13ac on 2026-12-24. Block figures come from ``make blocks``, which runs ``scripts/blocksim.py`` on the decks in benches/blocks at the corners named.
 
 Findings
 --------
@@ -98,7 +98,7 @@ Findings
    * - D7
      - The whole sign-off took 2 h 50 min on eight cores; the logic took 70 % of every run.
      - high
-     - 282 transistors in place of 836, two flip-flops, a phase generator of LV gates, and testbenches that end once their figure is known.
+     - 313 transistors in place of 836, two flip-flops, a phase generator of LV gates, and testbenches that end once their figure is known.
      - doc/benches.md: 36 to 42 s of CPU per simulated microsecond at reltol 1e-3 with eight runs sharing the machine (about 118 s for the stress testbench at reltol 1e-5), and the whole ``.ci/run`` in 28 to 33 minutes on eight cores with every testbench in it. Closed.
    * - D8
      - 7 of 26 sign-off runs stopped on "timestep too small" during read-back edges.
@@ -123,7 +123,7 @@ Findings
    * - R11
      - Four flip-flops alone leave a run at 70 to 115 s per simulated microsecond.
      - high
-     - 282 transistors in all (doc/design.md).
+     - 313 transistors in all (doc/design.md).
      - doc/benches.md. Closed.
    * - N1
      - ss_cold, 0.9 V, mismatch sample 3, with S2's gate driven from VOUT: C1 reached 0.05 V a cycle and VOUT stayed at 0.91 V for 8 us.
@@ -133,7 +133,7 @@ Findings
    * - N2
      - 1.1 V, stress testbench: inner nodes of the phase generator's NMOS stacks kicked to -0.4 V, and the pass nodes kicked above VIN, gave lv_max_v up to 1.48 V.
      - high
-     - Stack inputs ordered so that inner nodes are charged from the output before a late edge, run removed from the phase latch's stack, HV inverters on the pass nodes.
+     - A keeper on every inner node of a stack (N6), run removed from the phase latch's stack, HV inverters on the pass nodes.
      - stress_lv (sign-off run): every device of the project's own circuits stays within 1.32 V (1.295 V at ff_hot, the largest); the row still misses at ss_cold on the kit's flip-flop (N3).
    * - N3
      - 1.1 V, park with CLK low: the kit's flip-flop, reset asynchronously, put 1.42 to 1.54 V across an inner device.
@@ -145,6 +145,11 @@ Findings
      - medium
      - None yet. A well switch on the higher of t1 and t2 stalled start-up and cost 4 points of efficiency (doc/failures.md). The junction conducts into C2 and, through the vertical PNP, into the substrate for a few cycles only.
      - stress prints the largest forward bias per well (sign-off run). Open.
+   * - N6
+     - 1.1 V, EN falling on a CLK edge: two stacked devices of the phase latch turn off together, and their floating inner nodes put 1.49 V across an LV device at ss_cold.
+     - high
+     - Keepers on every stack node.
+     - stress_lv_park. Open for the kit's flip-flop.
    * - N5
      - SB drops 29.5 mV at 50 uA at ss_cold, against the 30 mV aim.
      - low

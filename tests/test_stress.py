@@ -168,6 +168,33 @@ def test_known_answer(tmp_path, binary):
     ]
 
 
+def test_block_figures_are_each_blocks_own(tmp_path):
+    raw = write_raw(tmp_path / "case.raw", case_waveform())
+    names, data = measure.read_raw(raw)
+    devices = case_devices()
+    time, table = measure.waveforms(names, data, measure.device_nets(devices))
+    blocks = measure.block_stress(devices, time, table)
+    assert list(blocks) == ["xdut.xkeep", "xdut.xstage"]
+
+    # hold dips to -0.3 V under a 1 V supply in the keeper, below the stage's 1.45 V
+    keeper = blocks["xdut.xkeep"]["lv"]
+    assert keeper.value == pytest.approx(1.3, abs=1e-9)
+    assert keeper.device.path == "xdut.xkeep.xp"
+    assert keeper.time == pytest.approx(0.3e-6, abs=1e-15)
+    assert "hv" not in blocks["xdut.xkeep"]
+    assert blocks["xdut.xstage"]["lv"].value == pytest.approx(1.45, abs=1e-9)
+    assert blocks["xdut.xstage"]["hv"].value == pytest.approx(2.6, abs=1e-9)
+
+    worst, forward, wells = measure.terminal_stress(devices, time, table)
+    lines = measure.report(worst, forward, wells, blocks)
+    assert lines[:4] == ["hv_max_v = 2.6000", "lv_max_v = 1.4500", "hv_fwd_max_v = 0.2500", "lv_fwd_max_v = 0.4500"]
+    assert lines[-3:] == [
+        "hv largest terminal voltage in xdut.xstage: xdut.xstage.xhv (sg13_hv_pmos) d-b 2.6000 V at 0.8000 us",
+        f"lv largest terminal voltage in xdut.xkeep: {measure.describe(keeper)}",
+        "lv largest terminal voltage in xdut.xstage: xdut.xstage.xinv.xn (sg13_lv_nmos) d-g 1.4500 V at 0.6000 us",
+    ]
+
+
 def test_nmos_forward_bias_is_bulk_above_drain(tmp_path):
     lone = [device("x.n", "sg13_lv_nmos", "d", "g", "0", "0"), device("x.h", "sg13_hv_nmos", "h", "g", "0", "0")]
     columns = single_columns({"d": [1.0, -0.3, 1.0, 1.0, 1.0], "g": 0.0, "h": [0.5, 0.5, 0.5, 0.5, -0.2]})
@@ -474,6 +501,71 @@ def test_deck_parks_and_enables_again_without_ready_load():
 
     stop = next(line for line in text.splitlines() if line.startswith(".tran")).split()[2]
     assert float(stop) == pytest.approx(8.5e-6, abs=1e-15)
+
+
+def clock_edges(text):
+    clock = next(line for line in text.splitlines() if line.startswith("vclk")).split("(")[1].rstrip(")").split()
+    low, high, delay, rise, fall, width, period = (float(word) for word in clock)
+    rising = [delay + k * period for k in range(100)]
+    falling = [delay + rise + width + k * period for k in range(100)]
+    return rising, falling
+
+
+def enable_edges(text):
+    source = next(line for line in text.splitlines() if line.startswith("ven en_source 0 pwl("))
+    words = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(words[0::2], words[1::2]))
+    return [(start, after) for (start, before), (_, after) in zip(points, points[1:]) if before != after]
+
+
+def test_park_case_falls_on_both_clock_edges_at_each_offset():
+    steps, stop = stress.park_steps()
+    text = stress.deck("h.spice", "n.spice", stress.top_text(CASES / "top.spice"), ["clk"], 1.1,
+                       stop=stop, steps=steps, title="parks on clock edges")
+    rising, falling = clock_edges(text)
+    edges = enable_edges(text)
+    falls = [time for time, level in edges if level == 0.0]
+    on_rising, on_falling = [], []
+    for time in falls:
+        near_rising = min(rising, key=lambda edge: abs(time - edge))
+        near_falling = min(falling, key=lambda edge: abs(time - edge))
+        if abs(time - near_rising) < abs(time - near_falling):
+            on_rising.append(time - near_rising)
+        else:
+            on_falling.append(time - near_falling)
+    expected = [-1e-9, -0.5e-9, 0.0, 0.5e-9, 1e-9]
+    assert on_rising == pytest.approx(expected, abs=1e-13)
+    assert on_falling == pytest.approx(expected, abs=1e-13)
+
+    # the first park after 0.64 us of pumping, on a rising edge 1 ns early
+    assert falls[0] == pytest.approx(0.979e-6, abs=1e-13)
+    assert edges[0] == (pytest.approx(0.2e-6, abs=1e-15), 1.1)
+
+    # en returns clear of every clock edge, and the run goes on past the last park
+    rises = [time for time, level in edges if level == 1.1]
+    assert len(rises) == len(falls) + 1
+    for time in rises:
+        assert min(abs(time - edge) for edge in rising + falling) >= 19e-9
+    assert stop == pytest.approx(rises[-1] + 100e-9, abs=1e-15)
+    assert "parks on clock edges" in text.splitlines()[0]
+    assert f".tran 2e-10 {stop:.6g} 0 2e-10" in text.splitlines()
+
+
+def test_parks_leave_run_time_to_return():
+    steps, _ = stress.park_steps()
+    falls = [time for time, state in steps if state == 0]
+    assert len(falls) == 10
+    # from a rising-edge park two rising edges for the synchroniser and half a period of phase a, and
+    # from a falling-edge park a period and a half, so that the next park finds phase b running
+    gaps = np.diff(falls)
+    offsets = np.diff(stress.PARK_OFFSETS)
+    assert gaps[0::2] == pytest.approx([2.5 * stress.CLOCK_PERIOD] * 5, abs=1e-13)
+    assert gaps[1::2] == pytest.approx(1.5 * stress.CLOCK_PERIOD + offsets, abs=1e-13)
+
+
+def test_unknown_case_fails(capsys):
+    with pytest.raises(SystemExit):
+        stress.main(["--case", "nocase"])
 
 
 def test_top_nodes_fit_the_design_top_level():

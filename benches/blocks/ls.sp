@@ -10,7 +10,7 @@ vout vout 0 {vh}
 * input from the phase generator's last gates, ta = nand4 output inverted
 vdrive source 0 pulse(0 {vdd} 100n 1n 1n 499n 1u)
 rdrive source drive 1k
-xtan vin vin vin drive tan vin 0 fib3x_gate_nand4
+xtan vin vin vin drive 0 0 0 tan vin 0 fib3x_gate_nand4
 xta tan ta vin 0 fib3x_gate_inv
 
 xls ta tan q qb vout 0 0 fib3x_ls

@@ -20,7 +20,7 @@ xrr rail rst vin 0 fib3x_invlv wn=0.5u wp=1u
 * input held at its level, then one pulse to the other level and back
 vdrive source 0 pwl(0 {level*vdd} 2u {level*vdd} 2.001u {(1-level)*vdd} 2.5u {(1-level)*vdd} 2.501u {level*vdd})
 rdrive source drive 1k
-xtan vin vin vin drive tan vin 0 fib3x_gate_nand4
+xtan vin vin vin drive 0 0 0 tan vin 0 fib3x_gate_nand4
 xta tan ta vin 0 fib3x_gate_inv
 
 xls ta tan q qb vout 0 rst fib3x_ls

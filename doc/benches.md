@@ -7,6 +7,7 @@
 | startup | plain deck, benches/startup.sp | VIN ramp, EN at 0.3 us, no load | 13 us | t90_us | startup, startup_mismatch |
 | startup_loaded | plain deck, benches/startup_loaded.sp | VIN ramp with EN high, 50 uA | 19 us | t90_us | startup_loaded (the project's own row) |
 | stress | command, benches/stress.py | VIN ramp, EN at 0.2 us, no load, 1.1 V | 8.5 us | hv_max_v, lv_max_v, hv_fwd_max_v, lv_fwd_max_v | stress_hv, stress_lv |
+| stress_park | command, benches/stress.py --case park | VIN ramp, EN at 0.2 us, no load, 1.1 V, ten parks on CLK edges | 2.58 us | the same | stress_lv_park (the project's own row) |
 | model | command, benches/modelbench.py | block runs (benches/model), then the load testbench | 1.3 us of drive run, 3.5 us of load | vout_error_pct, model_vout_v, vout_v, the model's R, ripple, efficiency and losses | model_agreement |
 | ctrl_bench | command, benches/ctrl_bench.py | Icarus, RTL and gate netlist | 1077 samples a run | failures, unknown_outputs | ctrl_bench, ctrl_reset |
 | ctrl_flow | command, benches/ctrl_flow.py | the kit's OpenROAD flow, then OpenSTA at each corner | | setup_slack_ns, hold_slack_ns, violations | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations |
@@ -22,7 +23,9 @@ A window is the last 4 clock periods of the run, from a rising CLK edge. It coun
 The start-up testbench ramps VIN in 100 ns, raises EN at 0.3 us once SB has brought VOUT to VIN, parks the converter for 0.5 us from 11 us and enables it again at 11.5 us until 13 us. The loaded testbench powers up with EN following VIN and 50 uA on VOUT, parks from 12 us and enables again from 13 us to 19 us. The bursts were shortened (from 11.2 and 15 us for the first, 1.5 and 7 us for the second) to keep the sign-off within its CPU budget. At ss_cold the unloaded first burst still moves at most 0.62 mV between its last two windows of 8 periods over the nominal run and the 8 mismatch samples, against the 2 mV allowed, and the loaded first burst at ff_hot 0.006 mV (`signoff sim` of each at that corner, 2026-12-24). Each burst counts from the later of its EN edge and VIN reaching 90 %. It must end settled (the last 8 periods within 2 mV of the 8 before), above 2.75 VIN unloaded (2.5 VIN loaded), with the S7 gate falling through half the burst's final VOUT in each of its last 8 periods, and it must cross 90 % of its own final value before its end (t90 is 0 when VOUT already stands above it at the burst's start). A burst counts only when every check has passed, and t90_us is the slower burst. Since a park leaves VOUT up, the second burst mainly shows that the pump restarts. Under load it also recovers the droop of the park.
 
 ## Stress
-The stress testbench lists every sg13_hv and sg13_lv device of the flattened netlist with its four terminals, saves only those nets, and simulates the whole converter at 1.1 V with no load: power-up, EN at 0.2 us, steady state, a park from 6 us to 7 us and a re-enable until 8.5 us. It prints the largest voltage between any two terminals of any device of each kind, the largest forward bias of any bulk junction, and in its log the device, terminal pair and time of each worst value and the worst forward bias of each well. It runs at reltol 1e-5, because at 1e-3 the integrator overshoots the dip of a floating node inside a flip-flop by about 60 mV and at 1e-4 by about 20 mV, which is the size of the margin at 1.1 V (doc/failures.md).
+The stress testbench lists every sg13_hv and sg13_lv device of the flattened netlist with its four terminals, saves only those nets, and simulates the whole converter at 1.1 V with no load: power-up, EN at 0.2 us, steady state, a park from 6 us to 7 us and a re-enable until 8.5 us. It prints the largest voltage between any two terminals of any device of each kind, the largest forward bias of any bulk junction, and in its log the device, terminal pair and time of each worst value and the worst forward bias of each well. It runs at reltol 1e-5, because at 1e-3 the integrator overshoots the dip of a floating node inside a flip-flop by about 60 mV and at 1e-4 by about 20 mV, which is the size of the margin at 1.1 V (doc/failures.md). The log also gives the worst device of each kind within each block of fib3x (the logic, the phase generator, the core and the capacitors).
+
+The park case (stress_park) runs the same netlist and settings with EN falling on CLK edges, since EN is asynchronous. EN rises at 0.2 us, and after 0.64 us of pumping it falls on a rising CLK edge (in phase B) and then on the falling edge 2.5 periods later (in phase A), at each offset of its edge's start from the clock edge's start of -1, -0.5, 0, 0.5 and 1 ns, ten parks in all while VOUT climbs. Each time EN returns 20 ns after the edge it fell on. After a park on a falling edge the synchroniser has not cleared, so run returns with EN. After a park on a rising edge it may have sampled EN low, so the next park waits for two rising edges. The run ends 100 ns after the last return, at 2.58 us. The power-up case keeps every EN edge 20 ns clear of the clock edges, so only the park case reaches a park on an edge.
 
 ## Model
 The model's testbench runs four block decks of benches/model through the sign-off's header and netlist (doc/design.md, "Model"), evaluates model/fib3x.py at 50 uA, then runs benches/load.sp on the whole circuit and prints the model's VOUT against the transistors' as vout_error_pct, with the model's other figures beside it. The drive run holds VOUT at 3 VIN less 0.33 V, where the load testbench starts, and meters every supply pin of the level shifters, buffers, read-back, phase generator and logic. `make datasheet` runs the same block decks at five input voltages and the load testbench at the six check points of the datasheet (doc/datasheet.md).
@@ -81,6 +84,6 @@ Each block's transistor count, from the netlists in spice/ (doc/design.md):
 | Block | MOS |
 |---|---|
 | fib3x_core, with its two level-shifter channels | 110 |
-| fib3x_nolap | 82 |
+| fib3x_nolap | 113 |
 | fib3x_ctrl | 90 |
-| whole circuit | 282 |
+| whole circuit | 313 |

@@ -29,11 +29,11 @@ The off report of S7 comes from a 0.5 um replica that shares S7's source and gat
 The on reports (ona, onb) are HV inverters on VIN reading the S7 and S4 gates. They report the gate having reached its on level, not the switch conducting, so a phase completes even when its switch has too little source voltage to conduct (C1 left negative after cut-short start-up cycles).
 
 ## Phase generator
-fib3x_nolap is 82 transistors of sg13_lv inverters and complex gates on VIN. A set-reset latch holds the phase (ph high in phase A). It moves to phase B when CLK is low and the S7 on report is present, and back to phase A when CLK is high and the S4 on report is present, and it is forced to phase A while run is low. The S7 on report is low whenever the phase is forced, so run needs no device in the latch's reset stack. A phase that overruns its half period therefore accepts the clock edge late instead of being cut short.
+fib3x_nolap is 113 transistors of sg13_lv inverters and static gates on VIN. A set-reset latch holds the phase (ph high in phase A). It moves to phase B when CLK is low and the S7 on report is present, and back to phase A when CLK is high and the S4 on report is present, and it is forced to phase A while run is low. The S7 on report is low whenever the phase is forced, so run needs no device in the latch's reset stack. A phase that overruns its half period therefore accepts the clock edge late instead of being cut short.
 
 b1 is raised (S1 off, then S3 on) in phase B once the phase-A off report za is present, and held until the S4 off report zb is present. b2 is raised (S5 off, then S6 on) in phase A once zb is present, and held until za is present. Each bottom-plate pair is break-before-make on the sensed gate levels. A top switch turns on only after both bottom-plate gates of its phase report on. While parked, S1 and S5 hold both bottom plates at VSS and every top switch is off.
 
-The inputs of every NMOS stack are ordered so that the inputs still on while the output is high sit nearest the output, and the input that falls first sits at the bottom. The inner nodes are then charged from the output before a late edge arrives, and a falling edge cannot kick a floating inner node below VSS and put more than VIN across the device above it.
+EN is asynchronous, so run can fall on a CLK edge, and two inputs of one stack can then turn off together. The inner node between them would float, and the channel charge of the two devices would kick it about 0.4 V past VIN or VSS while the output swings to the other rail, which puts VIN plus the kick across the device beside the output. Every inner node of a stack therefore has a keeper of the smallest width to its own rail, gated by the complement of the input of the device between the node and the output. A node cut off from the output is then held at its rail, and one that is not follows the output. Parallel devices sit at the rail end of each stack, so that a single device lies between every inner node and the output, and the two and-or terms that raise b1 and b2 are built from NAND gates for the same reason. The complements are the two clock polarities, run and runn, ph and phn, each bottom-gate level and its inverse, each off report and its inverse, and the inverse of a first NAND's output for the second. The phase generator makes both clock polarities from CLK with two inverters, so that the CLK pin drives one inverter and the keepers do not slow its edge at the logic's flip-flops. Where the complement comes first (run before runn, clkn before clkb, a bottom-gate level before its inverse, an off report's inverse before the report, and within the latch the level of ph or phn that changes first), the keeper holds the node before the device turns off. Elsewhere the node floats for one inverter's delay.
 
 ## Bypass and rail reset
 SB conducts only while VOUT is below VIN, as a comparator in the core decides. Two 1 um HV PMOS devices, one from VIN (diode-connected) and one from VOUT, share a gate and are loaded by equal long-channel sinks biased from VIN (70 to 440 nA over the corners). Once VOUT passes VIN, the VOUT device beats its sink, and two HV inverters on VOUT drive SB's gate to VOUT. The decision lies 2 to 9 mV above VIN over the corners (benches/blocks/bypass.sp). SB is released on that evidence only, never on a count, and it turns on again whenever VOUT falls below VIN, parked or running. It is never forced on while VOUT stands above VIN, so a park leaves VOUT up.
@@ -83,6 +83,6 @@ The capacitor values, the clock frequency, the device ratings, the bypass in pla
 | Block | MOS |
 |---|---|
 | fib3x_core (with two level-shifter channels of 17) | 110 |
-| fib3x_nolap | 82 |
+| fib3x_nolap | 113 |
 | fib3x_ctrl (two sg13g2_dfrbpq_1, an and2, two and3, a tie cell) | 90 |
-| whole circuit | 282 |
+| whole circuit | 313 |

@@ -24,7 +24,7 @@ The tests of the load and no-load measurements showed that no figure was ever pr
 At ff_hot and 0.9 V, the start-up run of `signoff run signoff/fibtripler.toml` stopped at 2.94 us on "timestep too small", and the start-up testbench still printed t90_us = 0. Every check of a burst was written as "fail if", and a check whose measure had failed could not be evaluated, so nothing was marked failed. The load and no-load testbenches printed their window figures from such a run too. The start-up measurement now counts a burst only when every check has positively passed, starts every measure from a value that fails its check, and prints nothing when the run ended before its stop time; the load and no-load testbenches print nothing from a run that ended early. Test cases cut runs short with ngspice's `stop when`, and the cases that expect no figure now hold whatever the exit code, which showed that three older start-up cases had passed only because the run also reported an error.
 
 ## Timestep too small at CLK edges
-In the sign-off run of the first circuit, 7 of 26 runs stopped on "timestep too small", each during or shortly after a CLK edge, five of them naming a node of the logic (clk, bypass, or an inner node of a counter flip-flop) and none traced to a device. The first circuit had ten flip-flops and a counter decode of 530 transistors, and slow read-back edges at mid-rail into the phase generator's gates. The rebuilt circuit has two flip-flops, a phase generator of 82 transistors and read-back edges driven by switched pull-ups and inverters. No whole-circuit run of the rebuilt circuit has stopped this way, neither the 27 runs of the sign-off run nor the single runs at tt, ss_cold and ff_hot made while it was designed, and no solver setting was changed for this. One block run stopped: the overlap deck at ff, 1.1 V, 85 C with the largest passives and 50 uA, at 4.385 us, while the phase-A off report rose with every node near its expected level (doc/benches.md, "Crossings"). It is listed in signoff/pending and not traced further.
+In the sign-off run of the first circuit, 7 of 26 runs stopped on "timestep too small", each during or shortly after a CLK edge, five of them naming a node of the logic (clk, bypass, or an inner node of a counter flip-flop) and none traced to a device. The first circuit had ten flip-flops and a counter decode of 530 transistors, and slow read-back edges at mid-rail into the phase generator's gates. The rebuilt circuit had two flip-flops, a phase generator of 82 transistors and read-back edges driven by switched pull-ups and inverters. No whole-circuit run of the rebuilt circuit has stopped this way, neither the 27 runs of the sign-off run nor the single runs at tt, ss_cold and ff_hot made while it was designed, and no solver setting was changed for this. One block run stopped: the overlap deck at ff, 1.1 V, 85 C with the largest passives and 50 uA, at 4.385 us, while the phase-A off report rose with every node near its expected level (doc/benches.md, "Crossings"). It is listed in signoff/pending and not traced further.
 
 ## Start-up deadlock on the S4 read-back under mismatch
 In the first circuit, mismatch sample 3 at ss_cold and 0.9 V ended both bursts at 0.900 V. Cut-short first cycles left C1 at -0.3 V, so neither S4 nor its replica conducted with the gate at VSS, the on report never came, and the phase generator waited for good. The on reports are now taken from the switch gates having reached their on level (ona, onb), and the replicas serve only the off reports. Every mismatch sample at ss_cold now comes up (doc/benches.md).
@@ -36,7 +36,7 @@ In the first circuit, the loaded start-up (ss_cold, 0.9 V, 50 uA from enable) en
 With the comparator bypass, startup_loaded ended both bursts at 0.870 V (ss_cold) and 0.8995 V (ff_hot). With VOUT held near VIN by SB and the load, C2 emptied into VOUT in every phase A, t2 fell to VOUT, and S2 and S4 kept only about VIN of gate drive, so C1 and C2 never gained the charge that would have raised the drive. The pump delivered about the load current and no more, and the comparator, which needs VOUT a few mV above VIN, never released SB. In the next cut the level-shifter latch reset was widened from 0.5 um to 2 um (it let a latch come up a third set while the reset was held), the rail detector's node was held to VIN by 10 fF (it rose for 30 ns during the VIN ramp), and the phase generator's stacks were reordered, and both corners came up: ff_hot in 2.9 us, ss_cold in 7.1 us. Which of these changes freed the stall was not isolated. The ss_cold burst is the slowest of the project, and the testbench runs burst 1 for 15 us so that it can settle.
 
 ## Sign-off longer than continuous integration allows
-The whole `.ci/run` of the first circuit took 2 h 50 min on eight cores (2026-12-23), and the start-up testbench had to leave continuous integration. A whole-circuit transient cost about 230 s of CPU per simulated microsecond, 90 % of it in evaluating the models of about 840 transistors. The rebuilt circuit has 282 transistors (doc/design.md), runs at 36 to 42 s of CPU per simulated microsecond at reltol 1e-3 with eight runs sharing the machine, and every testbench ends soon after its figure is known. The whole `.ci/run`, with the start-up testbench back, took 31 to 33 minutes on eight cores in two whole runs on 2026-12-24, its runs 3.1 to 3.5 core-hours added up (doc/benches.md, "Time").
+The whole `.ci/run` of the first circuit took 2 h 50 min on eight cores (2026-12-23), and the start-up testbench had to leave continuous integration. A whole-circuit transient cost about 230 s of CPU per simulated microsecond, 90 % of it in evaluating the models of about 840 transistors. The rebuilt circuit had 282 transistors, ran at 36 to 42 s of CPU per simulated microsecond at reltol 1e-3 with eight runs sharing the machine, and every testbench now ends soon after its figure is known. The whole `.ci/run`, with the start-up testbench back, took 31 to 33 minutes on eight cores in two whole runs on 2026-12-24, its runs 3.1 to 3.5 core-hours added up (doc/benches.md, "Time").
 
 ## C1 left uncharged in the first cycles
 With S2's gate driven from VOUT, mismatch sample 3 at ss_cold and 0.9 V stayed at 0.91 V for 8 us. While VOUT stands near VIN, S2 has only VOUT - t1 of gate drive, so C1 reached 0.05 V in each 40 ns phase A and the cell never pumped. S2's gate buffer is now supplied from t2, which stands at about 2 VIN in phase A even while VOUT is near VIN. The same sample then reached 90 % in 3.8 us. A start-up PMOS beside S2, as the first circuit had, would have conducted C1's charge back into VIN in phase B while its gate stood at VOUT below t1.
@@ -69,7 +69,12 @@ With every device of the project's own circuits within the limit, stress_lv at s
 2. The integration was checked: the block deck of fib3x_ctrl gives the same peak, within 1 mV, at reltol 1e-5 with a 0.2 ns and a 10 ps maximum step.
 3. Other storage cells of the kit were tried in the same block deck at ss_cold and 1.1 V, with the park and re-enable of the stress testbench: sg13g2_dfrbpq_2 reached 1.325 V, sg13g2_dfrbp_1 1.322 V, and a flip-flop of sg13g2_dllrq_1 and sg13g2_dlhq_1 latches 1.331 V.
 
-The kit's storage cells leave about 0.2 V of dip on their floating inner nodes, which the 0.22 V between 1.1 V and 1.32 V does not hold at ss and -20 C. stress_lv stays in signoff/pending. A synchroniser of the project's own transistors, whose inner nodes can be ordered as in the phase generator, would take the logic out of the kit's standard cells that the logic flow expects.
+The park case of the stress testbench, which lets EN rise with CLK low 20 ns after a park on a falling edge, puts 1.3531 V across the master stage's device xn5 of the first flip-flop at ss_cold (stress_lv_park, 2026-12-25). The kit's storage cells leave about 0.2 V of dip on their floating inner nodes, which the 0.22 V between 1.1 V and 1.32 V does not hold at ss and -20 C. stress_lv stays in signoff/pending. A synchroniser of the project's own transistors, whose inner nodes can be ordered as in the phase generator, would take the logic out of the kit's standard cells that the logic flow expects.
+
+## Floating stack nodes at a park on a clock edge
+EN is asynchronous, but the stress testbench kept its EN edges 20 ns clear of the clock edges, and no run parked on one. The park case of the stress testbench (EN falling on rising and falling CLK edges, 1 ns early to 1 ns late, core extracted, `signoff sim` on 2026-12-25) showed the phase latch's reset gate xphn putting 1.4901 V across its CLK device at ss_cold, 1.4232 V at tt and 1.2941 V at ff_hot, and outside the sign-off corners 1.4312 V at ss, 1.1 V, 85 C and 1.3765 V at ff, 1.1 V, -20 C, in each case at the park with EN falling on a rising edge at zero offset. run fell and ph rose within about 0.3 ns, so the devices of runn and ph in the PMOS stack turned off together while onb and CLK held the pair below them off, and both inner nodes floated 0.35 to 0.4 V above VIN while phn fell to VSS. The earlier stack order held only against one late edge, and nothing held a PMOS stack's inner node below VIN.
+
+Every inner node of every stack of the phase generator now has a keeper to its rail, gated by the complement of the input of the device between it and the output, and the and-or terms of b1 and b2 are NAND gates (doc/design.md, "Phase generator"). The same five runs then put at most 1.29 V across any device of the phase generator, on the gate of a PMOS whose input is an off report from the read-back. With the keepers' gates on the CLK pin, the first version slowed the pin's edge at the logic's flip-flops and raised stress_lv at ss_cold from 1.32260 to 1.32273 V, so the phase generator now takes CLK through one inverter and makes its own second polarity, after which the figure is 1.32256 V. The row stress_lv_park is still missed at ss_cold, with 1.3531 V across an inner device of the kit's flip-flop when EN returns with CLK low (section Flip-flop inner nodes at ss_cold).
 
 ## Read-back too slow once extracted
 With the first drawn read-back leaf, at ss_cold and 0.9 V, the self-timed phase changes took about 45 ns, longer than half the 80 ns clock period, so the phase generator skipped CLK edges and VOUT fell through the load testbench (2.22 V and falling) and start-up did not settle. The extracted netlist showed the cause: the off report of S7 took 21 ns against 9 ns on the schematic, because its replica node y7 carried 5.4 fF of MIM and 5.7 fF of wiring and was discharged by a 0.5 um sink with 0.1 V of overdrive, and pa, pb, zan and zbn each carried 9 to 14 fF of a 27-track routing channel. The read-back leaf was redrawn with each group local (1 to 4 fF on each report net), and the sinks xk7 and xk4 were widened to 1 um. The phase change now takes 23 to 24 ns at ss_cold, as on the schematic.
