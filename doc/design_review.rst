@@ -39,7 +39,7 @@ Findings
      - tt, 1.0 V, 50 uA: the overhead table left out the top-plate loss and booked VOUT-side charge at 1.1 times.
      - medium
      - The table counts top- and bottom-plate loss and refers VOUT-side current at three times.
-     - noload_current is 71.2 uA at tt with the core extracted (README). The model's terms add up to 62.0 uA at no load and 212 uA at 50 uA, against 217 uA measured by the load testbench, so about 9 uA of quiescent current (static current of the bypass and rail detector, reverse conduction at the switch edges) is not in its terms (doc/datasheet.md, "Typical curves"). Closed, with that difference listed.
+     - noload_current is 71.8 uA at tt with the core extracted (README). The model's terms add up to 62.1 uA at no load and 212 uA at 50 uA, against 218 uA measured by the load testbench, so about 10 uA of quiescent current (static current of the bypass and rail detector, reverse conduction at the switch edges) is not in its terms (doc/datasheet.md, "Typical curves"). Closed, with that difference listed.
    * - R6
      - The CPU time of the testbenches exceeds the plan's budget.
      - medium
@@ -146,10 +146,10 @@ Findings
      - None yet. A well switch on the higher of t1 and t2 stalled start-up and cost 4 points of efficiency (doc/failures.md). The junction conducts into C2 and, through the vertical PNP, into the substrate for a few cycles only.
      - stress prints the largest forward bias per well (sign-off run). Open.
    * - N6
-     - 1.1 V, EN falling on a CLK edge: two stacked devices of the phase latch turn off together, and their floating inner nodes put 1.49 V across an LV device at ss_cold.
+     - EN falling on a CLK edge: two series devices of the phase latch turn off together, and their floating inner nodes put 1.49 V across an LV device (ss_cold).
      - high
-     - Keepers on every stack node.
-     - stress_lv_park. Open for the kit's flip-flop.
+     - Stack-node keepers.
+     - stress_lv_park; open for the kit's flip-flop.
    * - N5
      - SB drops 29.5 mV at 50 uA at ss_cold, against the 30 mV aim.
      - low

@@ -20,22 +20,23 @@ fib3x is a 3X two-phase Fibonacci switched-capacitor step-up converter in IHP SG
 
 ## Results
 
-The core is drawn as four leaf cells and every row below runs on their extracted netlists with the schematic capacitors, phase generator and logic (doc/layout.md). The extracted figures come from the whole `.ci/run` on a clean clone of commit 3ce2943 with an empty HOME on 2026-12-24 ("the extracted run"). The schematic figures come from the sign-off run of commit 43d13ac on 2026-12-24, before the core was drawn. Each row holds at every corner that it names: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C) and ff_hot (1.1 V, 85 C), at the supply and temperature that the row sets.
+The core is drawn as four leaf cells and every row below runs on their extracted netlists with the schematic capacitors, phase generator and logic (doc/layout.md). The extracted figures come from the whole `.ci/run` on a clean clone of commit d82652a with an empty HOME on 2026-12-25 ("the extracted run"). The schematic figures come from the sign-off run of commit 43d13ac on 2026-12-24, before the core was drawn. Each row holds at every corner that it names: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C) and ff_hot (1.1 V, 85 C), at the supply and temperature that the row sets.
 
 | Row | Limit | Conditions | Core extracted | Schematic | State |
 |---|---|---|---|---|---|
-| vout_typical | min 2.6 V | tt, 1.0 V, 27 C, 50 uA | 2.725 V | 2.732 V | met |
-| vout_loaded | min 2.6 V | every corner at 1.0 V, -20 C and 85 C, 50 uA | 2.679 V, the worst of six runs (ss, 85 C) | 2.690 V | met with the core extracted |
-| efficiency | min 55 % | tt, 1.0 V, 27 C, 50 uA | 62.8 % | 63.7 % | met |
-| efficiency_stretch | min 70 %, stretch goal | tt, 1.0 V, 27 C, 50 uA | 62.8 % | 63.7 % | not met, stretch goal |
+| vout_typical | min 2.6 V | tt, 1.0 V, 27 C, 50 uA | 2.726 V | 2.732 V | met |
+| vout_loaded | min 2.6 V | every corner at 1.0 V, -20 C and 85 C, 50 uA | 2.680 V, the worst of six runs (ss, 85 C) | 2.690 V | met with the core extracted |
+| efficiency | min 55 % | tt, 1.0 V, 27 C, 50 uA | 62.6 % | 63.7 % | met |
+| efficiency_stretch | min 70 %, stretch goal | tt, 1.0 V, 27 C, 50 uA | 62.6 % | 63.7 % | not met, stretch goal |
 | ripple | max 40 mV | every corner, 50 uA | 23.9 mV, the worst (ff_hot) | 23.2 mV | met |
-| noload_current | max 150 uA | tt, 1.0 V, 27 C, no load | 71.2 uA | 68.2 uA | met |
-| startup | max 20 us | every corner at 0.9 V, no load, enable and re-enable | 4.31 us at ss_cold, 3.01 us at tt, 2.37 us at ff_hot | 3.90, 2.85, 2.30 us | met |
-| startup_mismatch | max 20 us | ss_cold, 0.9 V, 8 mismatch samples | 4.22 to 4.63 us, every sample in both bursts | 3.84 to 3.98 us | met |
+| noload_current | max 150 uA | tt, 1.0 V, 27 C, no load | 71.8 uA | 68.2 uA | met |
+| startup | max 20 us | every corner at 0.9 V, no load, enable and re-enable | 4.30 us at ss_cold, 2.96 us at tt, 2.37 us at ff_hot | 3.90, 2.85, 2.30 us | met |
+| startup_mismatch | max 20 us | ss_cold, 0.9 V, 8 mismatch samples | 4.08 to 4.72 us, every sample in both bursts | 3.84 to 3.98 us | met |
 | startup_loaded (own row) | max 20 us | ss_cold and ff_hot, 0.9 V, EN high as VIN ramps, 50 uA | ff_hot 2.99 us; at ss_cold VOUT stays at VIN for the whole burst | 6.85 us (ss_cold), 2.91 us (ff_hot) | missed at ss_cold once extracted, pending |
-| stress_hv | max 3.6 V | every corner at 1.1 V, no load, power-up, park and re-enable | 3.416 V at ff_hot, 3.377 V at tt, 3.338 V at ss_cold | 3.443, 3.400, 3.364 V | met |
-| stress_lv | max 1.32 V | every corner at 1.1 V, no load, power-up, park and re-enable | 1.3226 V at ss_cold, on inner nodes of the kit's flip-flop in the logic; 1.304 V at tt, 1.281 V at ff_hot | 1.3228, 1.304, 1.295 V | missed at ss_cold, pending |
-| model_agreement | max 3 % | tt, 1.0 V, 27 C, 50 uA | 0.35 %: the model gives 2.735 V against 2.725 V | | met |
+| stress_hv | max 3.6 V | every corner at 1.1 V, no load, power-up, park and re-enable | 3.414 V at ff_hot, 3.377 V at tt, 3.338 V at ss_cold | 3.443, 3.400, 3.364 V | met |
+| stress_lv | max 1.32 V | every corner at 1.1 V, no load, power-up, park and re-enable | 1.3226 V at ss_cold, on inner nodes of the kit's flip-flop in the logic; 1.304 V at tt, 1.284 V at ff_hot | 1.3228, 1.304, 1.295 V | missed at ss_cold, pending |
+| stress_lv_park (own row) | max 1.32 V | every corner at 1.1 V, no load, EN falling on rising and falling CLK edges, 1 ns early to 1 ns late | 1.3531 V at ss_cold, on the kit's flip-flop when EN returns with CLK low; 1.304 V at tt, 1.281 V at ff_hot; the phase generator at most 1.281 V | | missed at ss_cold, pending |
+| model_agreement | max 3 % | tt, 1.0 V, 27 C, 50 uA | 0.35 %: the model gives 2.735 V against 2.726 V | | met |
 | ctrl_bench, ctrl_reset | max 0 | Icarus, RTL and gate netlist | 0 failed checks, 0 unknown outputs after reset | | met |
 | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations | min 0 ns, max 0 | routed logic, slow and fast Liberty corners, 5 % derate | 4.118 ns setup, 0.168 ns hold, 0 violations | | met |
 

@@ -60,21 +60,22 @@ Each block's shortest testbench was run once at four crossings that the sign-off
 Every block works at every crossing, and the break-before-make holds with at least 0.6 V of margin on every top switch. Two results are misses of the testbench, not of a row. With 50 uA at the slow crossings, the overlap deck, which starts from zero, has not settled by its end, as the loaded start-up at ss_cold takes 6.8 us to reach 90 % (startup_loaded). At the fast crossing with the largest passives and 50 uA, the run stopped on "timestep too small" while the A off report rose at 4.385 us, with every node near its expected level; the same run with no load ran through. That stop is listed in signoff/pending.
 
 ## Time
-The last whole run (`.ci/run` on a clean clone of commit 3ce2943, with an empty HOME, 2026-12-24, core extracted) took 2,037 s on eight cores from start to end, 1,767 s of it in the specification's runs of signoff/fibtripler.toml, 130 s in its planted faults and 112 s in the tests, and ended SIGNOFF PASS for signoff/fib3x_core.toml and SIGNOFF OPEN for signoff/fibtripler.toml. The shell's own count for the whole run was 11,733 s of user CPU. signoff ran up to eight single-threaded runs at once, one a core, so each run's time from its deck to its last output, below, is its CPU time. Added up, the 32 runs of the specification took 11,490 s (the flow's 44 s on two threads counted as 67 s of CPU) and the fault runs 127 s, 11,617 s or 3.23 core-hours, within the budget of 3.5 core-hours. On a machine of two cores that is about 1 h 37 min.
+The last whole run (`.ci/run` on a clean clone of commit d82652a, with an empty HOME, 2026-12-25, core extracted) took 1,718 s on eight cores from start to end, 1,490 s of it in the specification's runs of signoff/fibtripler.toml, 128 s in its planted faults and 82 s in the tests, and ended SIGNOFF PASS for signoff/fib3x_core.toml and SIGNOFF OPEN for signoff/fibtripler.toml. The shell's own count for the whole run was 10,487 s of user CPU. signoff ran up to eight single-threaded runs at once, one a core, so each run's time from its deck to its last output, below, is its CPU time. Added up, the 33 runs of the specification took 10,307 s (the flow's 42 s on two threads counted as 64 s of CPU) and the fault runs 126 s, 10,433 s or 2.90 core-hours, within the budget of 3.5 core-hours. On a machine of two cores that is about 1 h 27 min.
 
-The margin is smaller than this machine's variation from run to run. The run before it, of commit ee64fbd with the same circuits, decks and faults, took 2,254 s and added up to 13,217 s (3.67 core-hours): its load runs took 158 to 196 s against 128 to 151 s here. The first whole run of the same session (commit 804dda2, with a three-run COUT fault and the longer start-up bursts) added up to 13,485 s, and the run of commit bbf5bd2 took 99 to 116 s a load run. The start-up bursts were shortened and the circuit fault aimed at a row that runs once to bring the sum down (section Start-up). The budget stays listed in signoff/pending until a run leaves margin for that variation.
+The machine was faster in this run than in the two before it. Its load runs took 105 to 126 s, against 128 to 151 s in the run of commit 3ce2943 (11,617 s, 3.23 core-hours, without the park case of the stress testbench) and 158 to 196 s in the run of ee64fbd (13,217 s, 3.67 core-hours, with the same decks as 3ce2943). Scaled by its load runs to the speed of the run of 3ce2943, this run would add up to about 12,800 s (3.6 core-hours), over the budget, so the budget stays listed in signoff/pending.
 
 | Bench | Runs | Simulated | Time a run | CPU a simulated microsecond |
 |---|---|---|---|---|
-| load | 10 | 3.5 us | 128 to 151 s (132 s at tt, 27 C) | about 40 s |
-| noload | 1 | 3.2 us | 121 s | about 38 s |
-| startup | 11 | 13 us | 468 to 501 s (501 s at tt) | about 37 s |
-| startup_loaded | 2 | 19 us | 602 to 703 s | about 34 s |
-| stress | 3 | 8.5 us at reltol 1e-5 | 936 to 1,121 s (1,019 s at tt) | about 120 s |
-| model | 1 | block runs, 1.3 us of drive run and 3.5 us of load | 182 s | |
+| load | 10 | 3.5 us | 105 to 126 s (110 s at tt, 27 C) | about 31 s |
+| noload | 1 | 3.2 us | 104 s | about 33 s |
+| startup | 11 | 13 us | 374 to 415 s (391 s at tt) | about 30 s |
+| startup_loaded | 2 | 19 us | 517 to 571 s | about 29 s |
+| stress | 3 | 8.5 us at reltol 1e-5 | 789 to 934 s (847 s at tt) | about 100 s |
+| stress_park | 3 | 2.58 us at reltol 1e-5 | 232 to 276 s (247 s at tt) | about 96 s |
+| model | 1 | block runs, 1.3 us of drive run and 3.5 us of load | 158 s | |
 | ctrl_bench | 1 | Icarus | under 1 s | |
-| ctrl_flow | 1 | OpenROAD flow and timing | 44 s, about 67 s of CPU on two threads | |
-| fault flying_half | 1 | load at tt | 126 s | |
+| ctrl_flow | 1 | OpenROAD flow and timing | 42 s, about 64 s of CPU on two threads | |
+| fault flying_half | 1 | load at tt | 125 s | |
 | fault ctrl_one_stage | 1 | Icarus | 1 s | |
 
 The extracted core keeps the schematic's 110 transistors, since its fingers are merged (doc/layout.md), and its wiring capacitors add nodes only where the schematic had them, so a whole run costs no more than on the schematic. The schematic runs of commit 6017fe4 took 134 to 152 s a load run and 3.1 core-hours in all. The time of the same deck varies by up to about 60 % between whole runs on this kind of machine, which was not traced further.

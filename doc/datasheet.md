@@ -30,28 +30,29 @@ The flip-flops of the synchroniser clear only on a rising CLK edge. A low pulse 
 
 ## Electrical characteristics
 
-Every row of the specification, with its figure at each corner it is held at: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C, passives wcs) and ff_hot (1.1 V, 85 C, passives bcs), at the supply and temperature that the row sets. The transistor figures come from the extracted run, the whole `.ci/run` on a clean clone of commit 3ce2943 on 2026-12-24, with the four drawn leaves of the core extracted and the phase generator, logic and capacitors as schematics.
+Every row of the specification, with its figure at each corner it is held at: tt (1.0 V, 27 C), ss_cold (0.9 V, -20 C, passives wcs) and ff_hot (1.1 V, 85 C, passives bcs), at the supply and temperature that the row sets. The transistor figures come from the extracted run, the whole `.ci/run` on a clean clone of commit d82652a on 2026-12-25, with the four drawn leaves of the core extracted and the phase generator, logic and capacitors as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| vout_typical | at least 2.6 V, 1.0 V, 27 C, 50 uA | 2.725 V | | | extracted |
-| vout_loaded | at least 2.6 V, 1.0 V, 50 uA, at -20 C / 85 C | 2.739 / 2.705 V | 2.727 / 2.679 V | 2.732 / 2.709 V | extracted |
-| efficiency | at least 55 %, 1.0 V, 27 C, 50 uA | 62.8 % | | | extracted |
-| efficiency_stretch | at least 70 % (stretch) | 62.8 %, not met | | | extracted |
+| vout_typical | at least 2.6 V, 1.0 V, 27 C, 50 uA | 2.726 V | | | extracted |
+| vout_loaded | at least 2.6 V, 1.0 V, 50 uA, at -20 C / 85 C | 2.739 / 2.705 V | 2.728 / 2.680 V | 2.732 / 2.709 V | extracted |
+| efficiency | at least 55 %, 1.0 V, 27 C, 50 uA | 62.6 % | | | extracted |
+| efficiency_stretch | at least 70 % (stretch) | 62.6 %, not met | | | extracted |
 | ripple | at most 40 mV, 50 uA, the corner's own supply and temperature | 20.7 mV | 19.0 mV | 23.9 mV | extracted |
-| noload_current | at most 150 uA, 1.0 V, 27 C | 71.2 uA | | | extracted |
-| startup | at most 20 us, 0.9 V, unloaded, slower of enable and re-enable | 3.01 us | 4.31 us | 2.37 us | extracted |
-| startup_mismatch | at most 20 us, 0.9 V, 8 samples | | 4.22 to 4.63 us | | extracted |
+| noload_current | at most 150 uA, 1.0 V, 27 C | 71.8 uA | | | extracted |
+| startup | at most 20 us, 0.9 V, unloaded, slower of enable and re-enable | 2.96 us | 4.30 us | 2.37 us | extracted |
+| startup_mismatch | at most 20 us, 0.9 V, 8 samples | | 4.08 to 4.72 us | | extracted |
 | startup_loaded (project's own) | at most 20 us, 0.9 V, EN high as VIN ramps, 50 uA | | not met: VOUT stays at VIN | 2.99 us | extracted |
-| stress_hv | at most 3.6 V, 1.1 V, no load | 3.377 V | 3.338 V | 3.416 V | extracted |
-| stress_lv | at most 1.32 V, 1.1 V, no load | 1.304 V | 1.3226 V, not met | 1.281 V | extracted |
-| model_agreement | at most 3 %, 1.0 V, 27 C, 50 uA | 0.35 % (model 2.735 V, transistors 2.725 V) | | | model against extracted |
+| stress_hv | at most 3.6 V, 1.1 V, no load | 3.377 V | 3.338 V | 3.414 V | extracted |
+| stress_lv | at most 1.32 V, 1.1 V, no load | 1.304 V | 1.3226 V, not met | 1.284 V | extracted |
+| stress_lv_park (project's own) | at most 1.32 V, 1.1 V, no load, EN falling on CLK edges | 1.304 V | 1.3531 V, not met | 1.281 V | extracted |
+| model_agreement | at most 3 %, 1.0 V, 27 C, 50 uA | 0.35 % (model 2.735 V, transistors 2.726 V) | | | model against extracted |
 
-The efficiency at the other corners, from the same load runs at their own supply and temperature, is 63.9 % at ss_cold (0.9 V, VOUT 2.377 V) and 60.1 % at ff_hot (1.1 V, VOUT 3.011 V).
+The efficiency at the other corners, from the same load runs at their own supply and temperature, is 63.8 % at ss_cold (0.9 V, VOUT 2.379 V) and 59.8 % at ff_hot (1.1 V, VOUT 3.012 V).
 
 ## Typical curves
 
-The curves come from the model (doc/design.md, "Model"), with its parameters taken from block runs of the extracted leaves at tt and 27 C, and each is checked against the whole circuit at two points outside the 50 uA case. The markers are the transistors. `make datasheet` draws them (scripts/datasheet.py), and the runs of this datasheet were made on commit ee64fbd on 2026-12-24. The frequency curve keeps the phase generator's measured latency from each clock edge to its top switch (about 6.2 ns for S2 and S7 and 6.6 ns for S4 at tt), so the share of the period in which a switch conducts shrinks as the clock gets faster.
+The curves come from the model (doc/design.md, "Model"), with its parameters taken from block runs of the extracted leaves at tt and 27 C, and each is checked against the whole circuit at two points outside the 50 uA case. The markers are the transistors. `make datasheet` draws them (scripts/datasheet.py), and the runs of this datasheet were made on the netlists of commit d82652a on 2026-12-25. The frequency curve keeps the phase generator's measured latency from each clock edge to its top switch (about 6.1 ns for S2 and S7 and 6.3 ns for S4 at tt), so the share of the period in which a switch conducts shrinks as the clock gets faster.
 
 ![VOUT and efficiency against load](datasheet/load.png)
 
@@ -61,7 +62,7 @@ The curves come from the model (doc/design.md, "Model"), with its parameters tak
 
 Every check point with the model's figure, the transistors' and their difference, and the model's parameters at each VIN, are tabled in [datasheet/checks.md](datasheet/checks.md), which the same script writes. The six checks are 20 and 100 uA at 12.5 MHz, 10 and 16 MHz at 50 uA, and 0.9 and 1.1 V at 50 uA, all at tt and 27 C.
 
-The model reads VOUT 0.3 to 0.8 % high and the efficiency 0.5 to 2.7 points high. At no load it books 62.0 uA of input current against 71.2 uA measured (noload, extracted run), so about 9 uA of quiescent current (the bypass and rail detector's static current and the reverse conduction of the switches at their edges) is not in its terms.
+The model reads VOUT 0.3 to 0.8 % high and the efficiency 0.6 to 2.9 points high. At no load it books 62.1 uA of input current against 71.8 uA measured (noload, extracted run), so about 10 uA of quiescent current (the bypass and rail detector's static current and the reverse conduction of the switches at their edges) is not in its terms.
 
 ## Waveforms
 
@@ -71,16 +72,16 @@ Start-up at VIN = 0.9 V with no load at each corner, from the start-up testbench
 
 ![output ripple](datasheet/ripple.png)
 
-Output ripple at tt, 1.0 V and 50 uA over the last four periods of the load testbench. VOUT droops while S7 is off and rises while C2 delivers. The small steps at S7's edges come from its gate charge and are not in the model, which gives 18.3 mV against 20.5 mV here.
+Output ripple at tt, 1.0 V and 50 uA over the last four periods of the load testbench. VOUT droops while S7 is off and rises while C2 delivers. The small steps at S7's edges come from its gate charge and are not in the model, which gives 18.2 mV against 20.4 mV here.
 
 ## Losses
 
-At tt, 1.0 V and 50 uA the model puts the 136 uW of output power against 212 uW of input power. The gate drive from VOUT (the level shifters, the HV buffers and the read-back, 13 uA drawn through the ladder) is the largest loss.
- Each loss of the model at this point is tabled in [datasheet/checks.md](datasheet/checks.md): conduction 15.9 uW, top plate 9.1 uW, bottom plate 7.5 uW, gate drive from VOUT 35.5 uW, and 7.6 uW for the VIN-side drivers, read-back, phase generator, logic and clock input together.
+At tt, 1.0 V and 50 uA the model puts the 137 uW of output power against 212 uW of input power. The gate drive from VOUT (the level shifters, the HV buffers and the read-back, 13 uA drawn through the ladder) is the largest loss.
+ Each loss of the model at this point is tabled in [datasheet/checks.md](datasheet/checks.md): conduction 15.8 uW, top plate 9.1 uW, bottom plate 7.5 uW, gate drive from VOUT 35.4 uW, and 7.6 uW for the VIN-side drivers, read-back, phase generator, logic and clock input together.
 
 ## Efficiency stretch goal
 
-The specification's stretch row asks for 70 % at tt, 1.0 V and 50 uA. The extracted circuit gives 62.8 % and the row is not met. Efficiency is set by the input current that does not scale with the load, and half of it is charge drawn from VOUT and t2 by the gate drive. In the model, halving that charge gives 71.6 % (about 70 % once its 1.7-point excess is taken off), and halving it while clocking at 10 MHz gives 74 %. Level shifters with no crowbar current and gate charge recycled between the phases, or taken from the flying-capacitor nodes, would do it. Halving the top-plate wiring as well adds about 3 points.
+The specification's stretch row asks for 70 % at tt, 1.0 V and 50 uA. The extracted circuit gives 62.6 % and the row is not met. Efficiency is set by the input current that does not scale with the load, and half of it is charge drawn from VOUT and t2 by the gate drive. In the model, halving that charge gives 71.6 % (about 69.7 % once its 1.9-point excess is taken off), and halving it while clocking at 10 MHz gives 74 %. Level shifters with no crowbar current and gate charge recycled between the phases, or taken from the flying-capacitor nodes, would do it. Halving the top-plate wiring as well adds about 1.7 points at 12.5 MHz.
 
 ## Choices the kit forced
 
@@ -106,4 +107,4 @@ The logic is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Li
 
 ## Open items
 
-The rows and review findings still open are listed with their reasons in signoff/pending. The ones a user of the IP meets are these. A power-up with EN already high into a 50 uA load does not leave VOUT = VIN at ss_cold with the core extracted (startup_loaded, the project's own row), so the load must wait for the start-up as stated under Operation. At 1.1 V and ss_cold the kit's flip-flop in the logic puts 1.3226 V across one inner device against the 1.32 V of stress_lv. In the first cycles of a start-up at 1.1 V, S4's source junction is forward-biased, and the wells beside it have no substrate guard ring yet.
+The rows and review findings still open are listed with their reasons in signoff/pending. The ones a user of the IP meets are these. A power-up with EN already high into a 50 uA load does not leave VOUT = VIN at ss_cold with the core extracted (startup_loaded, the project's own row), so the load must wait for the start-up as stated under Operation. At 1.1 V and ss_cold the kit's flip-flop in the logic puts 1.3226 V across one inner device against the 1.32 V of stress_lv, and 1.3531 V when EN returns with CLK low shortly after a park on a CLK edge (stress_lv_park, the project's own row). With EN falling on a CLK edge, 1 ns early to 1 ns late, the phase generator's devices stay within 1.281 V. In the first cycles of a start-up at 1.1 V, S4's source junction is forward-biased, and the wells beside it have no substrate guard ring yet.

@@ -73,7 +73,7 @@ Every parameter comes from block simulations of the same netlist at the same cor
 | plates.sp | fib3x_core with fib3x_caps, parked, AC at 1 MHz | Ct1 and Ct2: wiring, switch junctions, the t2 well and the buffers on t2 |
 | drive.sp | the whole converter with VOUT held by a source 0.33 V below 3 VIN, a zero-volt source on each supply pin of the level shifters, buffers, read-back, phase generator and logic, 16 periods from the running state | the on-time of S2, S4 and S7 (gate past VOUT/2) and the charge a period on each supply pin |
 
-The model's bench then simulates the whole circuit once with the load testbench (1.0 V, 50 uA) and prints vout_error_pct, the model's VOUT against the transistors'. The whole bench took 182 s of CPU at tt in the extracted run of commit 3ce2943 (doc/benches.md, "Time"), about a quarter of it in the block runs.
+The model's bench then simulates the whole circuit once with the load testbench (1.0 V, 50 uA) and prints vout_error_pct, the model's VOUT against the transistors'. The whole bench took 158 s of CPU at tt in the extracted run of commit d82652a (doc/benches.md, "Time"), about a quarter of it in the block runs.
 
 ## Choices the kit forced
 The capacitor values, the clock frequency, the device ratings, the bypass in place of a diode and the bottom-plate loss were forced by the kit. The datasheet tables each with its reason (doc/datasheet.md, "Choices the kit forced").

@@ -2,29 +2,29 @@
 
 | Curve | Point | VOUT model | VOUT transistors | Difference | Efficiency model | Efficiency transistors |
 |---|---|---|---|---|---|---|
-| load | 1.0 V, 20 uA, 12.5 MHz | 2.8549 V | 2.8461 V | +0.31 % | 46.7 % | 44.0 % |
-| load | 1.0 V, 100 uA, 12.5 MHz | 2.5347 V | 2.5140 V | +0.82 % | 70.0 % | 69.5 % |
-| frequency | 1.0 V, 50 uA, 10.0 MHz | 2.7147 V | 2.7039 V | +0.40 % | 67.9 % | 66.6 % |
-| frequency | 1.0 V, 50 uA, 16.0 MHz | 2.7398 V | 2.7323 V | +0.27 % | 59.7 % | 58.0 % |
-| vin | 0.9 V, 50 uA, 12.5 MHz | 2.4092 V | 2.4022 V | +0.29 % | 65.5 % | 64.4 % |
-| vin | 1.1 V, 50 uA, 12.5 MHz | 3.0430 V | 3.0327 V | +0.34 % | 62.7 % | 61.1 % |
+| load | 1.0 V, 20 uA, 12.5 MHz | 2.8553 V | 2.8465 V | +0.31 % | 46.7 % | 43.8 % |
+| load | 1.0 V, 100 uA, 12.5 MHz | 2.5357 V | 2.5149 V | +0.83 % | 70.0 % | 69.4 % |
+| frequency | 1.0 V, 50 uA, 10.0 MHz | 2.7150 V | 2.7042 V | +0.40 % | 68.0 % | 66.4 % |
+| frequency | 1.0 V, 50 uA, 16.0 MHz | 2.7409 V | 2.7336 V | +0.27 % | 59.7 % | 57.8 % |
+| vin | 0.9 V, 50 uA, 12.5 MHz | 2.4101 V | 2.4034 V | +0.28 % | 65.6 % | 64.2 % |
+| vin | 1.1 V, 50 uA, 12.5 MHz | 3.0434 V | 3.0330 V | +0.34 % | 62.7 % | 60.8 % |
 
 | VIN | Rout | R slow | R fast | a | IAUX | Ripple model at 50 uA |
 |---|---|---|---|---|---|---|
-| 0.9 V | 4563 ohm | 3198 ohm | 3638 ohm | 0.44 % | 11.1 uA | 18.8 mV |
-| 0.95 V | 4224 ohm | 3198 ohm | 3185 ohm | 0.44 % | 12.0 uA | 18.5 mV |
-| 1.0 V | 4003 ohm | 3198 ohm | 2866 ohm | 0.44 % | 13.0 uA | 18.3 mV |
-| 1.05 V | 3846 ohm | 3198 ohm | 2624 ohm | 0.44 % | 14.0 uA | 18.2 mV |
-| 1.1 V | 3733 ohm | 3198 ohm | 2435 ohm | 0.44 % | 15.0 uA | 18.1 mV |
+| 0.9 V | 4551 ohm | 3198 ohm | 3619 ohm | 0.44 % | 11.1 uA | 18.8 mV |
+| 0.95 V | 4219 ohm | 3198 ohm | 3175 ohm | 0.44 % | 12.1 uA | 18.5 mV |
+| 1.0 V | 3995 ohm | 3198 ohm | 2853 ohm | 0.44 % | 12.9 uA | 18.2 mV |
+| 1.05 V | 3843 ohm | 3198 ohm | 2616 ohm | 0.44 % | 13.9 uA | 18.2 mV |
+| 1.1 V | 3730 ohm | 3198 ohm | 2427 ohm | 0.44 % | 14.9 uA | 18.1 mV |
 
 | Loss at tt, 1.0 V, 50 uA (model) | uW |
 |---|---|
-| conduction | 15.9 |
+| conduction | 15.8 |
 | top plate | 9.1 |
 | bottom plate | 7.5 |
-| gate drive from vout | 35.5 |
-| clock input | 0.2 |
+| gate drive from vout | 35.4 |
+| clock input | 0.1 |
 | bottom-plate drivers | 3.4 |
-| read-back | 1.7 |
-| phase generator | 2.0 |
+| read-back | 1.6 |
+| phase generator | 2.2 |
 | logic | 0.3 |
